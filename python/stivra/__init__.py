@@ -1,0 +1,1 @@
+"""Stivra trim procedure and waveform measurements."""
