@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Loop gain of every feedback loop: one deck a block, each with its own loop breaks."""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = ["scgen", "lpf", "core"]
+FIGURE = re.compile(r"^(pm_(?:scgen|lpf|driver|cm)_deg) = (\S+)\s*$", re.M)
+
+
+def run(name, header, netlist, folder):
+    with open(os.path.join(ROOT, "benches", "stability", f"{name}.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"(?m)^Error|failed!", output):
+        raise RuntimeError(f"stability deck {name} failed; see {folder}/{name}.log")
+    figures = FIGURE.findall(output)
+    if not figures:
+        raise RuntimeError(f"stability deck {name} printed no phase margin")
+    for figure, value in figures:
+        float(value)
+        print(f"{figure} = {value}")
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = os.environ["SIGNOFF_DIR"]
+    for name in DECKS:
+        run(name, header, netlist, folder)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (KeyError, RuntimeError, ValueError) as error:
+        print(f"stability bench: {error}", file=sys.stderr)
+        sys.exit(1)
