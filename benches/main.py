@@ -16,11 +16,19 @@ CLOCK_HZ = 1.6e6
 F0 = CLOCK_HZ / 32
 PERIOD = 1 / F0
 T_EN = 2e-6
-SETTLE = 12e-6
-WINDOW = 40e-6
+SETTLE = 15e-6
+WINDOW = 45e-6
 OFFSET_CODES = (8, 23)
 AMP_PROBE_CODE = 7
 CHARGE_LIMIT_UA = 0.5
+
+# MIM capacitors whose value carries a mismatch draw and no temperature term
+DRAW_PROBES = [
+    "@c.xdut.xlpf1.xrc.xc2p.c1[capacitance]",
+    "@c.xdut.xlpf2.xrc.xc2n.c1[capacitance]",
+    "@c.xdut.xcore.xcgp.c1[capacitance]",
+    "@c.xdut.xcore.xcgn.c1[capacitance]",
+]
 
 SOURCES = """\
 VDD vdd 0 {{vdd}}
@@ -87,7 +95,7 @@ class Bench:
             raise BenchError(f"{self.vvp} is missing: run make first")
         self.trim_header = os.path.join(self.folder, "header_27c_1v8.spice")
         self._write_trim_header()
-        self.draws = {}
+        self.draws = ()
 
     def _write_trim_header(self):
         with open(self.header) as handle:
@@ -104,7 +112,8 @@ class Bench:
         data = os.path.join(self.folder, f"{name}.dat")
         pins = "\n".join([code_sources("ofs", 5, ofs_schedule), code_sources("amp", 4, [(0, amp_code)])])
         sources = SOURCES.format(vref=self.vref, en_pwl=enable_pwl(en_stop), pins=pins, body=body)
-        probes = ["@c.xdut.xscgen.xhalfp.xcf.c1[capacitance]", "@c.xdut.xscgen.xhalfn.xcf.c1[capacitance]"]
+        probes = "\n".join(f"let draw{index} = {probe}\necho \"draw{index} $&draw{index}\""
+                           for index, probe in enumerate(DRAW_PROBES))
         text = f"""* stivra main bench, {name}
 .include {header}
 .include {self.netlist}
@@ -117,7 +126,7 @@ tran 10n {stop:.9g} 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata {data} {' '.join(saves)}
-echo "draw_probe"
+{probes}
 .endc
 .end
 """
@@ -133,6 +142,12 @@ echo "draw_probe"
         for pattern in (r"(?m)^Error", r"(?i)timestep too small", r"(?i)singular matrix"):
             if re.search(pattern, output):
                 raise BenchError(f"ngspice reported {pattern.strip('(?im)^')} in {name}; see {log}")
+        draws = tuple(re.findall(r"(?m)^draw\d+ (\S+)$", output))
+        if len(draws) != len(DRAW_PROBES):
+            raise BenchError(f"{name} did not report its mismatch probes; see {log}")
+        if self.draws and draws != self.draws:
+            raise BenchError(f"the mismatch draw in {name} differs from the first run of this sample")
+        self.draws = draws
         table = np.loadtxt(data, skiprows=1)
         with open(data) as handle:
             names = handle.readline().split()
@@ -159,7 +174,7 @@ echo "draw_probe"
         amplitude = measure.harmonics(time, current, F0, start, 1, 9)
         supply = -measure.average(time, wave["i(vdd)"], start, start + PERIOD)
         clock = measure.period_clocks(time, current, time, wave["v(clk)"], 0.5 * np.max(wave["v(clk)"]),
-                                      start, start + PERIOD)
+                                      start - 0.5 * PERIOD, start + PERIOD)
         return {
             "dc_ua": amplitude[0] * 1e6,
             "amp_ua": amplitude[1] * 1e6,

@@ -96,14 +96,14 @@ def period_clocks(time, value, clock_time, clock_value, clock_threshold, start, 
     """Output period in clock cycles between start and stop.
 
     The output's rising crossings of its own mean give its period; the clock's rising
-    edges give the clock period. At least two whole output periods are needed.
+    edges give the clock period. At least one whole output period is needed.
     """
     time, value = _check(time, value)
     window = (time >= start) & (time <= stop)
     mean = average(time, value, start, stop)
     crossings = rising_edges(time[window], value[window], mean)
-    if crossings.size < 3:
-        raise MeasurementError("fewer than two output periods in the window")
+    if crossings.size < 2:
+        raise MeasurementError("no whole output period in the window")
     clock = rising_edges(clock_time, clock_value, clock_threshold)
     clock = clock[(clock >= start) & (clock <= stop)]
     if clock.size < 3:
