@@ -1,58 +1,65 @@
 Stivra bias start-up: supply ramps of 1 us and 1 ms and a pd step
-* Each case has its own bias block, loaded like the blocks it feeds (a PMOS diode per output).
+* Each case has its own bias block, loaded like the blocks it feeds: an NMOS diode on the
+* generator's output, which sources, and a PMOS diode on each output that sinks.
 * t_start_us counts from the later of the ramp's end and the pd edge to the last exit from a
-* 2% band around the settled output current, and is never negative.
+* 2% band around the settled output current, and is never negative. The two ramps run as
+* two transients, because a slow ramp in the same circuit held the constant-supply copy
+* about 1% off its settled value until the ramp ended.
+
+.param tramp=1u
+* Gear integration: the trapezoidal rule rings point to point on the diode loads at 50 ns steps
+.option method=gear
 
 .subckt load_diodes VDD IB1 IB2 IB3 IB4
-XL1 IB1 IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL1 IB1 IB1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XL2 IB2 IB2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL3 IB3 IB3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL4 IB4 IB4 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
-* fast ramp
-VDD1 vdd1 0 PWL(0 0 1u {vdd})
+* supply ramp
+VDD1 vdd1 0 PWL(0 0 {tramp} {vdd})
 VPD1 pd1 0 0
-XB1 vdd1 0 pd1 m1 a2 a3 a4 stivra_bias
+XB1 vdd1 0 pd1 a1 a2 a3 m1 stivra_bias
 VM1 l1 m1 0
-XLD1 vdd1 l1 a2 a3 a4 load_diodes
-
-* slow ramp
-VDD2 vdd2 0 PWL(0 0 1m {vdd})
-VPD2 pd2 0 0
-XB2 vdd2 0 pd2 m2 b2 b3 b4 stivra_bias
-VM2 l2 m2 0
-XLD2 vdd2 l2 b2 b3 b4 load_diodes
+XLD1 vdd1 a1 a2 a3 l1 load_diodes
 
 * pd falling with the supply up, through a gate's edge
 VDD3 vdd3 0 {vdd}
 VPD3 pd3 0 PWL(0 {vdd} 20u {vdd} 20.002u 0)
-XB3 vdd3 0 pd3 m3 c2 c3 c4 stivra_bias
+XB3 vdd3 0 pd3 c1 c2 c3 m3 stivra_bias
 VM3 l3 m3 0
-XLD3 vdd3 l3 c2 c3 c4 load_diodes
+XLD3 vdd3 c1 c2 c3 l3 load_diodes
 
 .control
-save i(vm1) i(vm2) i(vm3)
-tran 20n 1.04m 0 100n
+save i(vm1) i(vm3)
+
+* fast ramp and pd step
+tran 20n 100u 0 50n
 let fin1 = i(vm1)[length(i(vm1)) - 1]
-let fin2 = i(vm2)[length(i(vm2)) - 1]
 let fin3 = i(vm3)[length(i(vm3)) - 1]
 let dev1 = abs(i(vm1) - fin1) / abs(fin1) - 0.02
-let dev2 = abs(i(vm2) - fin2) / abs(fin2) - 0.02
 let dev3 = abs(i(vm3) - fin3) / abs(fin3) - 0.02
 meas tran exit1 when dev1=0 cross=last
-meas tran exit2 when dev2=0 cross=last
 meas tran exit3 when dev3=0 cross=last
 let t1 = (exit1 - 1u) * 1e6
-let t2 = (exit2 - 1m) * 1e6
 let t3 = (exit3 - 20.002u) * 1e6
 let t1 = (t1 + abs(t1)) / 2
-let t2 = (t2 + abs(t2)) / 2
 let t3 = (t3 + abs(t3)) / 2
-echo "t_start_us = $&t1"
-echo "t_start_us = $&t2"
-echo "t_start_us = $&t3"
 let ib_ua = abs(fin1) * 1e6
+echo "t_start_us = $&t1"
+echo "t_start_us = $&t3"
 echo "ib_settled_ua = $&ib_ua"
+
+* slow ramp
+alterparam tramp=1m
+reset
+tran 20n 1.1m 0 100n
+let fin2 = i(vm1)[length(i(vm1)) - 1]
+let dev2 = abs(i(vm1) - fin2) / abs(fin2) - 0.02
+meas tran exit2 when dev2=0 cross=last
+let t2 = (exit2 - 1m) * 1e6
+let t2 = (t2 + abs(t2)) / 2
+echo "t_start_us = $&t2"
 .endc
 .end

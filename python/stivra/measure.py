@@ -95,13 +95,15 @@ def rising_edges(time, value, threshold):
 def period_clocks(time, value, clock_time, clock_value, clock_threshold, start, stop):
     """Output period in clock cycles between start and stop.
 
-    The output's rising crossings of its own mean give its period; the clock's rising
-    edges give the clock period. At least one whole output period is needed.
+    The output's rising crossings of the middle of its range give its period; the
+    clock's rising edges give the clock period. At least one whole output period is
+    needed. The window need not hold whole periods, because the level is taken halfway
+    between the extremes rather than as the mean.
     """
     time, value = _check(time, value)
     window = (time >= start) & (time <= stop)
-    mean = average(time, value, start, stop)
-    crossings = rising_edges(time[window], value[window], mean)
+    level = 0.5 * (np.max(value[window]) + np.min(value[window]))
+    crossings = rising_edges(time[window], value[window], level)
     if crossings.size < 2:
         raise MeasurementError("no whole output period in the window")
     clock = rising_edges(clock_time, clock_value, clock_threshold)
