@@ -1,8 +1,8 @@
-* scgen clock monitor: power-on reset during a 1 us supply ramp, then the timeout after the clock stops
-.param pdlev=1
+* scgen clock monitor: power-on reset on 1 us and 1 ms supply ramps, and the timeout after the clock stops
+.param pdlev=1 tramp=1u slow=0
 
 * supply ramp, bias only while PD is low
-VDD vdd 0 PWL(0 0 1u {vdd})
+VDD vdd 0 PWL(0 0 {tramp} {vdd})
 VREFS vrefs 0 {vref}
 RREF vrefs vref 1k
 IB vdd ib {10u*(1-pdlev)}
@@ -15,16 +15,18 @@ RHI vdd hi 1k
 RLO lo 0 1k
 
 * clock through 1 kOhm and a kit buffer on the same supply, last edge at 11.876 us
-VCLK sclk 0 PWL(0 0 312.5n 0 313.5n {vdd} 625.0n {vdd} 626.0n 0 937.5n 0 938.5n {vdd} 1250.0n {vdd}
-+ 1251.0n 0 1562.5n 0 1563.5n {vdd} 1875.0n {vdd} 1876.0n 0 2187.5n 0 2188.5n {vdd} 2500.0n {vdd}
-+ 2501.0n 0 2812.5n 0 2813.5n {vdd} 3125.0n {vdd} 3126.0n 0 3437.5n 0 3438.5n {vdd} 3750.0n {vdd}
-+ 3751.0n 0 4062.5n 0 4063.5n {vdd} 4375.0n {vdd} 4376.0n 0 4687.5n 0 4688.5n {vdd} 5000.0n {vdd}
-+ 5001.0n 0 5312.5n 0 5313.5n {vdd} 5625.0n {vdd} 5626.0n 0 5937.5n 0 5938.5n {vdd} 6250.0n {vdd}
-+ 6251.0n 0 6562.5n 0 6563.5n {vdd} 6875.0n {vdd} 6876.0n 0 7187.5n 0 7188.5n {vdd} 7500.0n {vdd}
-+ 7501.0n 0 7812.5n 0 7813.5n {vdd} 8125.0n {vdd} 8126.0n 0 8437.5n 0 8438.5n {vdd} 8750.0n {vdd}
-+ 8751.0n 0 9062.5n 0 9063.5n {vdd} 9375.0n {vdd} 9376.0n 0 9687.5n 0 9688.5n {vdd} 10000.0n {vdd}
-+ 10001.0n 0 10312.5n 0 10313.5n {vdd} 10625.0n {vdd} 10626.0n 0 10937.5n 0 10938.5n {vdd} 11250.0n
-+ {vdd} 11251.0n 0 11562.5n 0 11563.5n {vdd} 11875.0n {vdd} 11876.0n 0)
+VCLK sclk stop PWL(0 0 312.5n 0 313.5n {vdd*(1-slow)} 625.0n {vdd*(1-slow)} 626.0n 0 937.5n 0 938.5n {vdd*(1-slow)} 1250.0n {vdd*(1-slow)}
++ 1251.0n 0 1562.5n 0 1563.5n {vdd*(1-slow)} 1875.0n {vdd*(1-slow)} 1876.0n 0 2187.5n 0 2188.5n {vdd*(1-slow)} 2500.0n {vdd*(1-slow)}
++ 2501.0n 0 2812.5n 0 2813.5n {vdd*(1-slow)} 3125.0n {vdd*(1-slow)} 3126.0n 0 3437.5n 0 3438.5n {vdd*(1-slow)} 3750.0n {vdd*(1-slow)}
++ 3751.0n 0 4062.5n 0 4063.5n {vdd*(1-slow)} 4375.0n {vdd*(1-slow)} 4376.0n 0 4687.5n 0 4688.5n {vdd*(1-slow)} 5000.0n {vdd*(1-slow)}
++ 5001.0n 0 5312.5n 0 5313.5n {vdd*(1-slow)} 5625.0n {vdd*(1-slow)} 5626.0n 0 5937.5n 0 5938.5n {vdd*(1-slow)} 6250.0n {vdd*(1-slow)}
++ 6251.0n 0 6562.5n 0 6563.5n {vdd*(1-slow)} 6875.0n {vdd*(1-slow)} 6876.0n 0 7187.5n 0 7188.5n {vdd*(1-slow)} 7500.0n {vdd*(1-slow)}
++ 7501.0n 0 7812.5n 0 7813.5n {vdd*(1-slow)} 8125.0n {vdd*(1-slow)} 8126.0n 0 8437.5n 0 8438.5n {vdd*(1-slow)} 8750.0n {vdd*(1-slow)}
++ 8751.0n 0 9062.5n 0 9063.5n {vdd*(1-slow)} 9375.0n {vdd*(1-slow)} 9376.0n 0 9687.5n 0 9688.5n {vdd*(1-slow)} 10000.0n {vdd*(1-slow)}
++ 10001.0n 0 10312.5n 0 10313.5n {vdd*(1-slow)} 10625.0n {vdd*(1-slow)} 10626.0n 0 10937.5n 0 10938.5n {vdd*(1-slow)} 11250.0n
++ {vdd*(1-slow)} 11251.0n 0 11562.5n 0 11563.5n {vdd*(1-slow)} 11875.0n {vdd*(1-slow)} 11876.0n 0)
+* a clock that keeps running, for the slow ramp
+VCLKS stop 0 PULSE(0 {vdd*slow} 0 1n 1n 311.5n 625n)
 RCLK sclk bclk 1k
 XBCLK bclk 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -63,5 +65,15 @@ foreach lev 1 0
     echo "t_lost_pd_low_us = $&tlost"
   end
 end
+
+* slow ramp with the clock running: the reset must last until the supply detector lets go
+alterparam pdlev = 1
+alterparam tramp = 1m
+alterparam slow = 1
+reset
+tran 5n 1.02m 0 20n
+meas tran trelease when v(clk_lost)=0.5 fall=last
+meas tran por_release_v find v(vdd) at=trelease
+echo "por_release_v = $&por_release_v"
 .endc
 .end

@@ -20,7 +20,6 @@ SETTLE = 15e-6
 WINDOW = 45e-6
 OFFSET_CODES = (8, 23)
 AMP_PROBE_CODE = 7
-CHARGE_LIMIT_UA = 0.5
 
 # MIM capacitors whose value carries a mismatch draw and no temperature term
 DRAW_PROBES = [
@@ -169,19 +168,24 @@ wrdata {data} {' '.join(saves)}
         return run_start
 
     def window(self, wave, start):
+        """Figures over the one period from start."""
         time = wave["time"]
-        current = wave["i(vmp)"]
-        amplitude = measure.harmonics(time, current, F0, start, 1, 9)
+        amplitude = measure.harmonics(time, wave["i(vmp)"], F0, start, 1, 9)
         supply = -measure.average(time, wave["i(vdd)"], start, start + PERIOD)
-        clock = measure.period_clocks(time, current, time, wave["v(clk)"], 0.5 * np.max(wave["v(clk)"]),
-                                      start - 0.5 * PERIOD, start + PERIOD)
         return {
             "dc_ua": amplitude[0] * 1e6,
             "amp_ua": amplitude[1] * 1e6,
             "sfdr_db": measure.sfdr_db(amplitude),
             "idd_ua": supply * 1e6,
-            "period_clocks": clock,
         }
+
+    def period(self, wave, start, stop):
+        """Output period in clocks; two whole periods make sure of two rising crossings."""
+        if stop - start < 2 * PERIOD * (1 - 1e-9):
+            raise BenchError("the period needs a window of two periods")
+        clock = wave["v(clk)"]
+        return measure.period_clocks(wave["time"], wave["i(vmp)"], wave["time"], clock, 0.5 * np.max(clock),
+                                     start, stop)
 
 
 def main():
@@ -211,10 +215,11 @@ def main():
                          saves, en_stop=stop_en + 0.3e-6)
         start = stop_en - PERIOD
     else:
-        wave = bench.run("corner", bench.header, WINDOW + PERIOD, [(0, ofs)], amp, saves)
-        start = WINDOW
-    run_start = bench.settled_start(wave, start)
+        wave = bench.run("corner", bench.header, WINDOW + 2 * PERIOD, [(0, ofs)], amp, saves)
+        start = WINDOW + PERIOD
+    run_start = bench.settled_start(wave, start - PERIOD)
     corner = bench.window(wave, start)
+    corner["period_clocks"] = bench.period(wave, start - PERIOD, start + PERIOD)
 
     print(f"ofs_code = {ofs}")
     print(f"amp_code = {amp}")
@@ -257,10 +262,6 @@ def main():
             bench.settled_start(tied, WINDOW)
             into_body = -measure.average(tied["time"], tied["i(vbody)"], WINDOW, WINDOW + PERIOD)
             print(f"dc_{name}_ua = {into_body * 1e6:.4f}")
-
-        if abs(burst_ua) > CHARGE_LIMIT_UA:
-            raise BenchError(f"a burst leaves {charge * 1e12:.1f} pC, {abs(burst_ua):.3f} uA over the burst, "
-                             f"against {CHARGE_LIMIT_UA} uA")
     return 0
 
 

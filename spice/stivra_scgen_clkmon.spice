@@ -27,5 +27,13 @@ XSP3 VSS SX SP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 XO1 SX VSS VSS VDD VDD SXB sky130_fd_sc_hd__inv_1
 XO2 SXB VSS VSS VDD VDD CLK_LOST sky130_fd_sc_hd__inv_2
 
+* supply detector: holds the timer empty until VDD is high enough for the logic
+* The gate sees 0.44 VDD, so SENSE falls once VDD passes about 1.25 V (1.1 to 1.4 V over corners).
+XRD1 VDD DIV VSS sky130_fd_pr__res_high_po w=0.35 l=1300
+XRD2 DIV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRD3 VDD SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=2200
+XMD1 SENSE DIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 TIMER SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 CWT TIMER VSS 5f
 .ends stivra_scgen_clkmon
