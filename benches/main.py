@@ -260,7 +260,8 @@ def main():
         for name, body in (("body_vref", f"VBODY body 0 {bench.vref}"), ("body_vss", "VBODY body 0 0")):
             tied = bench.run(name, bench.header, WINDOW + PERIOD, [(0, ofs)], amp, saves + ["i(vbody)"], body=body)
             bench.settled_start(tied, WINDOW)
-            into_body = -measure.average(tied["time"], tied["i(vbody)"], WINDOW, WINDOW + PERIOD)
+            # ngspice counts a source's current from its + node, here the body, through it
+            into_body = measure.average(tied["time"], tied["i(vbody)"], WINDOW, WINDOW + PERIOD)
             print(f"dc_{name}_ua = {into_body * 1e6:.4f}")
     return 0
 

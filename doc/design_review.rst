@@ -109,8 +109,9 @@ is still pending, ``signoff/pending`` says so with its measured figure.
        clock monitor's timer is discharged by every edge, so clk_lost never rose,
        and the state could come up in RUN with pd low.
      - Serious
-     - The clock monitor's timer starts discharged at power-up, which reads as a
-       lost clock, so clk_lost holds the sequencer in IDLE until CLK has run for a
-       few cycles. clk_lost is the power-on reset.
-     - Bench clkmon (supply ramps with CLK running and EN low); seqbench's reset
-       case.
+     - The clock monitor is also the power-on reset. Its timer starts empty, which
+       reads as a lost clock, and a supply detector holds it empty until VDD has
+       passed about 1.25 V, so clk_lost holds the sequencer in IDLE through a slow
+       ramp as well as a fast one.
+     - Rows power_on_reset (clkmon, 1 ms ramp with CLK running and EN low) and
+       clock_monitor_timeout; clkmon's 1 us ramp prints t_por_us.

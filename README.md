@@ -22,7 +22,61 @@ current through a 5 kOhm sense resistor, and a differential-difference amplifier
 the mean of the outputs at VREF. A 5-bit current DAC in the driver trims the offset and
 four binary capacitors trim the integrator's feedback capacitor.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one `signoff run signoff/stivra.toml` on the schematic (no
+block is drawn yet, so nothing is extracted), with the whole circuit on transistors and
+the sequencer co-simulated in Icarus. The main bench trims each corner and each of six
+fixed-seed mismatch samples at 27 C and 1.8 V, then runs the corner with those codes.
+Samples give the range over the six. No figure here comes from a model, because the
+model is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Samples (18) |
+|---|---|---|---|---|---|
+| Output period (function, function_tt) | 31.99 to 32.01 clocks | 32.000 | 32.000 | 32.000 | |
+| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 65.0 | 63.6 | 65.0 | 61.8 to 65.3 |
+| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.124 | 0.138 | 0.018 to 0.207 |
+| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 49.43 | 49.50 | 50.38 | 49.27 to 50.54 |
+| Amplitude at the corner (amplitude) | 46 to 54 uA | 49.43 | 51.06 | 48.42 | 48.25 to 51.15 |
+| Chosen codes OFS / AMP | | 15 / 7 | 15 / 0 | 16 / 15 | OFS 11 to 18 |
+| Output impedance of each side (output_impedance) | at least 1 MOhm | 3.37 | 3.98 | 2.50 | |
+| Enable to amplitude within 2% (enable_time) | at most 100 us | 42.5 | 46.9 | 42.5 | |
+| Supply current (supply_current) | at most 850 uA at tt | 563 | 439 | 755 | |
+| Current out of an output with EN low (disabled_current) | at most 10 nA | 0.21 | 0.22 | 0.86 | |
+| Phase margin, generator (stability_scgen) | at least 45 deg | 85.0 | 82.4 | 83.0 | |
+| Phase margin, filters (stability_lpf) | at least 45 deg | 57.3 | 64.5 | 50.3 | |
+| Phase margin, driver and reference (stability_driver) | at least 45 deg | 59.0 | 51.8 | 67.0 | |
+| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 74.7 | 71.0 | 76.3 | |
+| Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| Model agreement, SFDR at 10 kHz, THD 2 to 33 | | not built | | | |
+| Sequencer routing and slack in the stock flow | | not built | | | |
+
+The project adds three rows of its own:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Average current of a whole burst, enable to power-down (burst_charge) | at most 0.5 uA | 0.145 | 0.139 | 0.157 |
+| Supply at which the power-on reset lets go, 1 ms ramp (power_on_reset) | 1.0 to 1.55 V | 1.21 | 1.34 | 1.05 |
+| Clock-loss timeout (clock_monitor_timeout) | 3 to 8 us | 5.35 | 7.36 | 3.76 |
+
+Note that the amplitude code sits at the end of its range at ss_cold (0) and at ff_hot
+(15) for every sample, as the design review expected. The trim still lands within 0.8 uA
+of 50 uA there, but a further shift of the resistor corners would leave the window.
+
+The SFDR and output impedance rows ask for the extracted driver. The core is not drawn
+yet, so both are met only on the schematic and stand in `signoff/pending`. The output
+impedance is measured on the core alone. The enable time is taken from one-period
+windows of the load current, so it includes one period (20 us) of window lag on top of
+the 32-clock wait. The main bench also prints the DC current into a body tied to VREF
+(about 1.3 uA at tt) and to VSS (about 87 uA at tt), which is why the body must float or
+be AC-coupled. The run took 23 minutes for the benches on 8 cores. A whole-circuit
+transient of 50 us at tt took 60 s of wall time on one core of this machine with the
+other cores idle, about 24 s per 20 us.
+
+Not run yet: the crossing runs of each block's shortest bench (slow and cold at 1.98 V,
+fast and hot at 1.62 V, passives against transistors), which only the clock monitor has
+had, and the model.
 
 ## Pins
 
