@@ -24,9 +24,10 @@ four binary capacitors trim the integrator's feedback capacitor.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/stivra.toml` on the schematic (no
-block is drawn yet, so nothing is extracted), with the whole circuit on transistors and
-the sequencer co-simulated in Icarus. The main bench trims each corner and each of six
+Every figure below comes from the `signoff run signoff/stivra.toml` that `.ci/run` made
+on a clean clone on 2026-12-22 (SIGNOFF OPEN), on the schematic: no block is drawn yet,
+so nothing is extracted. The whole circuit is on transistors and the sequencer is
+co-simulated in Icarus. The main bench trims each corner and each of six
 fixed-seed mismatch samples at 27 C and 1.8 V, then runs the corner with those codes.
 Samples give the range over the six. No figure here comes from a model, because the
 model is not built yet.
@@ -70,9 +71,9 @@ impedance is measured on the core alone. The enable time is taken from one-perio
 windows of the load current, so it includes one period (20 us) of window lag on top of
 the 32-clock wait. The main bench also prints the DC current into a body tied to VREF
 (about 1.3 uA at tt) and to VSS (about 87 uA at tt), which is why the body must float or
-be AC-coupled. The run took 23 minutes for the benches on 8 cores. A whole-circuit
-transient of 50 us at tt took 60 s of wall time on one core of this machine with the
-other cores idle, about 24 s per 20 us.
+be AC-coupled. That CI run took 24 minutes on 8 cores, 22.6 of them in the benches. A
+whole-circuit transient of 50 us at tt, run by hand outside CI, took 60 s of wall time
+on one core of this machine with the other cores idle, about 24 s per 20 us.
 
 Not run yet: the crossing runs of each block's shortest bench (slow and cold at 1.98 V,
 fast and hot at 1.62 V, passives against transistors), which only the clock monitor has
