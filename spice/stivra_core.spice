@@ -10,12 +10,12 @@
 Xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* bias input, 10 uA, ten units of 1 uA
-* gm/ID 10 at L=2 (pfet_L2 table): 0.5 uA/um
-Xib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* bias input, 10 uA
+* L=8 like the fold sources it feeds, at 0.25 uA/um so that Vsg stays near 1.15 V
+Xib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * NMOS bias line, 2 uA
-Xpnb nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpnb nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gm/ID 14 at L=2 (nfet_L2 table): 1 uA/um
 Xnnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -35,19 +35,21 @@ Xrld2 PG rmir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * compensation of the reference loop, with the gate load of every PG mirror
 XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* I_ref mirrors on PG, 10 uA each
+* I_ref mirrors on PG, 10 uA each except the sink reference
 * gm/ID 17 at L=1 (pfet_L1 table): 0.128 uA/um
 * Every PG mirror uses 2 um fingers like the DAC unit, because narrow fingers carry
 * about 1.7 times the current per um of wide ones (core_dac run).
 Xmref yref PG VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=1 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6
 Xmcmd VCMD PG VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=1 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6
-Xmsnk ysnk PG VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=1 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6
+* The sink reference takes 156 units (40 uA): at 39 units its mismatch set most of the
+* source-sink imbalance that the common-mode loop must absorb (core offset sensitivity run).
+Xmsnk ysnk PG VDD VDD sky130_fd_pr__pfet_01v8 w=312 l=1 nf=156 ad=45.5 as=45.5 pd=366 ps=366
 
 * PBC cascodes hold mref and msnk near the Vsd of the top sources (about 0.4 V), so
 * channel-length modulation does not unbalance sources and sinks by 3% (core_dac run)
 * gm/ID 16 at L=0.5 (pfet_L0.5 table): 0.5 uA/um
 Xkref ref pbc yref VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xksnk nb pbc ysnk VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xksnk nb pbc ysnk VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=91.2 ps=136.8
 
 * R_ref carries both legs (20 uA), so ref sits at VREF with I_ref = VREF/(2 R_ref) and
 * VCMD = VREF (1 + R_x/(2 R_ref)). R_x returns to ref, so VREF itself takes no current.
@@ -88,14 +90,16 @@ XRX13 rx12 rx13 VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 XRX14 rx13 rx14 VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 XRX15 rx14 ref VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 
-* sink reference: wide-swing cascode replica, 10 ten-unit NMOS
-Xrcas nb vcasc nsr VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* gm/ID 13 at L=2 (nfet_L2 table): 0.83 uA/um
-Xrbot nsr nb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* sink reference: wide-swing cascode replica, 40 sink units
+Xrcas nb vcasc nsr VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=16.58 ps=33.16
+* sink unit: w=1 l=8 at 1 uA, gm/ID near 9 (nfet_L4 table at twice the density), so a
+* unit's mismatch moves its current little
+Xrbot nsr nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 
-* sink cascode bias, 2.6 uA into a strong-inversion diode near 0.95 V
+* sink cascode bias, 2.6 uA into a strong-inversion diode near 1.2 V, which leaves the
+* long sink units 0.4 V of Vds against their 0.23 V Vdsat
 Xpca vcasc PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-Xnca vcasc vcasc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xnca vcasc vcasc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * top sources, I_B = 80 uA, 312 units of I_ref/39
 * gm/ID 17 at L=1 (pfet_L1 table): Vdsat near 0.1 V, 0.21 V is left at 1.62 V
@@ -123,23 +127,28 @@ Xmn OUTN gn B B sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=8 ad=34.8 as=43.5 pd=242
 * trim DAC
 XDAC VDD VSS PG A B OFS0 OFS1 OFS2 OFS3 OFS4 stivra_core_dac
 
-* sinks: 79 units of the sink reference (79 uA) plus the correction, 0 to 10 uA
-Xsbotp sp nb VSS VSS sky130_fd_pr__nfet_01v8 w=94.8 l=2 nf=8 ad=13.75 as=17.18 pd=97.12 ps=121.4
-Xsbotn sn nb VSS VSS sky130_fd_pr__nfet_01v8 w=94.8 l=2 nf=8 ad=13.75 as=17.18 pd=97.12 ps=121.4
+* sinks: 78 sink units (78 uA) plus the correction, 0 to 15 uA
+Xsbotp sp nb VSS VSS sky130_fd_pr__nfet_01v8 w=78 l=8 nf=78 ad=11.6 as=11.9 pd=101.6 ps=104.2
+Xsbotn sn nb VSS VSS sky130_fd_pr__nfet_01v8 w=78 l=8 nf=78 ad=11.6 as=11.9 pd=101.6 ps=104.2
 * gm/ID 15 at L=0.5 (nfet_L0.5 table): 3 uA/um
 Xscasp OUTP vcasc sp VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 Xscasn OUTN vcasc sn VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-Xscorp sp nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xscorn sn nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xscorp sp nc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xscorn sn nc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * common-mode loop
-XDDA VDD VSS OUTP OUTN VREF nbias nc PD stivra_core_dda
+* The DDA tails come from I_ref, so the correction range tracks the source and sink
+* currents that it balances instead of the beta multiplier.
+Xptl ntl PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+Xntl ntl ntl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDDA VDD VSS OUTP OUTN VREF ntl nc PD stivra_core_dda
 
 * power-down: every bias line to its rail
 Xoffib IB pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffpg PG pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoffpbc pbc pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffnb nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffntl ntl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffsnk nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffca vcasc PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
