@@ -1,0 +1,62 @@
+Stivra common-mode loop: the imbalance it absorbs and the correction it has left
+
+* The body floats first, then is tied 0.3 V above and below VREF. Tied, the DDA sits at
+* one end of its range, and the DC current out of the body is what the sources and
+* sinks then leave unbalanced. Per sink, half the sum of the two readings is the half
+* range of the correction and half their difference is the part in use.
+
+.param rbody=1G
+.param shift=0
+
+VDD vdd 0 {vdd}
+VPD pd 0 0
+VHI hi 0 {vdd}
+VREFS vref_src 0 {vref}
+RVREF vref_src vref 1k
+IIB ib 0 10u
+ECM cm 0 vcmd 0 1
+RINP cm inp 1k
+RINN cm inn 1k
+
+* OFS at mid range (15)
+XDUT vdd 0 vref ib pd inp inn vcmd hi hi hi hi 0 outp outn stivra_core
+
+VMP outp lp0 0
+RSP lp0 lp1 200
+RBP lp1 body 1k
+CBP lp1 body 10n
+VMN outn ln0 0
+RSN ln0 ln1 200
+RBN ln1 body 1k
+CBN ln1 body 10n
+RBODY body tie {rbody}
+VBODY tie 0 {vref + shift}
+
+.control
+op
+let mean_mv = abs((v(outp) + v(outn))/2 - v(vref))*1e3
+echo "cm_mean_mv = $&mean_mv"
+
+alterparam rbody = 1
+alterparam shift = 0.3
+reset
+op
+let high_ua = (i(vmp) + i(vmn))*1e6/2
+set high = "$&high_ua"
+
+alterparam shift = -0.3
+reset
+op
+let low_ua = (i(vmp) + i(vmn))*1e6/2
+let high_ua = $high
+
+let range_ua = abs(high_ua - low_ua)/2
+let use_ua = abs(high_ua + low_ua)/2
+let spare_ua = range_ua - 2*use_ua
+echo "cm_high_ua = $&high_ua"
+echo "cm_low_ua = $&low_ua"
+echo "cm_range_ua = $&range_ua"
+echo "cm_use_ua = $&use_ua"
+echo "cm_spare_ua = $&spare_ua"
+.endc
+.end
