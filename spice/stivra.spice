@@ -65,7 +65,11 @@ Cw_lpf1_p lpf1_p VSS 20f
 Cw_lpf1_n lpf1_n VSS 20f
 Cw_lpf2_p lpf2_p VSS 20f
 Cw_lpf2_n lpf2_n VSS 20f
-Cw_vcmd vcmd VSS 20f
+* VCMD also runs along the core's reference branch
+Cw_vcmd vcmd VSS 120f
+* outputs, about 1 mm from the core to the macro edge
+Cw_outp OUTP VSS 200f
+Cw_outn OUTN VSS 200f
 Cw_pd pd VSS 40f
 Cw_rst rst VSS 20f
 .ends stivra
