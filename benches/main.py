@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Stivra main bench: production trim at 27 C and 1.8 V, a check there, then the corner."""
+import argparse
 import os
 import re
 import subprocess
@@ -16,17 +17,23 @@ CLOCK_HZ = 1.6e6
 F0 = CLOCK_HZ / 32
 PERIOD = 1 / F0
 T_EN = 2e-6
-SETTLE = 15e-6
-WINDOW = 45e-6
 OFFSET_CODES = (8, 23)
 AMP_PROBE_CODE = 7
 
-# MIM capacitors whose value carries a mismatch draw and no temperature term
+# reading windows, each after one period that proves it settled
+READING = 55e-6
+SECOND_READING = READING + 2 * PERIOD + 3e-6
+SAMPLE_READING = 65e-6
+FINAL_AFTER = 150e-6
+AGREE = 0.005
+DC_AGREE_UA = 0.05
+
+# MIM capacitors outside the drawn core whose value carries a mismatch draw
 DRAW_PROBES = [
     "@c.xdut.xlpf1.xrc.xc2p.c1[capacitance]",
+    "@c.xdut.xlpf1.xrc.xc2n.c1[capacitance]",
+    "@c.xdut.xlpf2.xrc.xc2p.c1[capacitance]",
     "@c.xdut.xlpf2.xrc.xc2n.c1[capacitance]",
-    "@c.xdut.xcore.xcgp.c1[capacitance]",
-    "@c.xdut.xcore.xcgn.c1[capacitance]",
 ]
 
 SOURCES = """\
@@ -95,6 +102,8 @@ class Bench:
         self.trim_header = os.path.join(self.folder, "header_27c_1v8.spice")
         self._write_trim_header()
         self.draws = ()
+        self.readings = []
+        self.changes = []
 
     def _write_trim_header(self):
         with open(self.header) as handle:
@@ -152,24 +161,23 @@ wrdata {data} {' '.join(saves)}
             names = handle.readline().split()
         if table.ndim != 2 or table.shape[1] != len(names):
             raise BenchError(f"{data} is not a table of {len(names)} columns")
-        return {key: table[:, index] for index, key in enumerate(names)}
-
-    def settled_start(self, wave, window_start):
-        """The run must have entered RUN and settled before the window."""
-        time = wave["time"]
-        rst = wave["v(xdut.rst)"]
-        threshold = 0.5 * np.max(rst)
-        falls = time[1:][(rst[:-1] > threshold) & (rst[1:] <= threshold)]
-        if falls.size == 0:
-            raise BenchError("the sequencer never left reset: no RUN in the record")
-        run_start = falls[0]
-        if run_start + SETTLE > window_start:
-            raise BenchError(f"RUN began at {run_start * 1e6:.2f} us, too late to settle before the window")
-        return run_start
+        wave = {key: table[:, index] for index, key in enumerate(names)}
+        wave["name"] = name
+        return wave
 
     def window(self, wave, start):
-        """Figures over the one period from start."""
+        """Figures over the one period from start, which must read as the period before it."""
         time = wave["time"]
+        run_start = measure.run_start(time, wave["v(xdut.rst)"])
+        if start - PERIOD < run_start:
+            raise BenchError(f"{wave['name']}: RUN began at {run_start * 1e6:.2f} us, after the period "
+                             f"before the window at {start * 1e6:.1f} us")
+        change, dc_change = measure.window_change(time, wave["i(vmp)"], F0, start)
+        if abs(change) > AGREE or abs(dc_change) * 1e6 > DC_AGREE_UA:
+            raise BenchError(f"{wave['name']}: the window at {start * 1e6:.1f} us is not settled: the amplitude "
+                             f"moved {100 * change:.3f}% and the DC {dc_change * 1e6:.4f} uA from the period before")
+        self.changes.append((abs(change), abs(dc_change)))
+        self.readings.append((wave["name"], start))
         amplitude = measure.harmonics(time, wave["i(vmp)"], F0, start, 1, 9)
         supply = -measure.average(time, wave["i(vdd)"], start, start + PERIOD)
         return {
@@ -178,6 +186,29 @@ wrdata {data} {' '.join(saves)}
             "sfdr_db": measure.sfdr_db(amplitude),
             "idd_ua": supply * 1e6,
         }
+
+    def body_current(self, wave, start):
+        """DC into a tied body over the period from start, which must read as the period before it.
+
+        A tied body drives the outputs out of their range, so the load current is no
+        measure of settling here. The body current itself must agree within 0.5%, or
+        within the DC tolerance where it is small.
+        """
+        time = wave["time"]
+        if start - PERIOD < measure.run_start(time, wave["v(xdut.rst)"]):
+            raise BenchError(f"{wave['name']}: RUN began after the period before the window")
+        # ngspice counts a source's current from its + node, here the body, through it
+        before = measure.average(time, wave["i(vbody)"], start - PERIOD, start)
+        into_body = measure.average(time, wave["i(vbody)"], start, start + PERIOD)
+        if abs(into_body - before) > max(DC_AGREE_UA * 1e-6, AGREE * abs(into_body)):
+            raise BenchError(f"{wave['name']}: the body current moved {(into_body - before) * 1e6:.4f} uA "
+                             f"from the period before the window at {start * 1e6:.1f} us")
+        self.readings.append((wave["name"], start))
+        return into_body
+
+    def common_mode_mv(self, wave, start):
+        return 1e3 * measure.common_mode(wave["time"], wave["v(outp)"], wave["v(outn)"], wave["v(vref)"],
+                                         start, start + PERIOD)
 
     def period(self, wave, start, stop):
         """Output period in clocks; two whole periods make sure of two rising crossings."""
@@ -188,82 +219,119 @@ wrdata {data} {' '.join(saves)}
                                      start, stop)
 
 
-def main():
+def corner_window(bench, name, ofs, amp, saves):
+    """A corner run that records one settling period and one reading period, as a sample's does."""
+    wave = bench.run(name, bench.header, SAMPLE_READING + PERIOD, [(0, ofs)], amp, saves)
+    figures = bench.window(wave, SAMPLE_READING)
+    figures["period_clocks"] = bench.period(wave, SAMPLE_READING - PERIOD, SAMPLE_READING + PERIOD)
+    figures["cm_mv"] = bench.common_mode_mv(wave, SAMPLE_READING)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stivra main bench")
+    parser.add_argument("--short", action="store_true",
+                        help="trim, read-back, trim point and one corner window only")
+    parser.add_argument("--ofs-ends", action="store_true",
+                        help="after the trim, the corner at OFS 0 and 31 with the trimmed AMP code")
+    args = parser.parse_args(argv)
     bench = Bench()
-    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)"]
+    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
 
     # production trim at 27 C and 1.8 V: two offset readings and one amplitude reading
-    first = WINDOW
-    second = WINDOW + PERIOD + 3e-6
-    wave = bench.run("trim", bench.trim_header, second + PERIOD,
-                     [(0, OFFSET_CODES[0]), (first + PERIOD, OFFSET_CODES[1])], AMP_PROBE_CODE, saves)
-    bench.settled_start(wave, first)
-    reading_a = bench.window(wave, first)
-    reading_b = bench.window(wave, second)
+    wave = bench.run("trim", bench.trim_header, SECOND_READING + PERIOD,
+                     [(0, OFFSET_CODES[0]), (READING + PERIOD, OFFSET_CODES[1])], AMP_PROBE_CODE, saves)
+    reading_a = bench.window(wave, READING)
+    reading_b = bench.window(wave, SECOND_READING)
     ofs = trim.offset_code([(OFFSET_CODES[0], reading_a["dc_ua"]), (OFFSET_CODES[1], reading_b["dc_ua"])])
-    amp = trim.amplitude_code(AMP_PROBE_CODE, reading_a["amp_ua"])
+    first = trim.amplitude_trim([(AMP_PROBE_CODE, reading_a["amp_ua"])])
 
-    # check at the trim point
-    wave = bench.run("trim_point", bench.trim_header, WINDOW + PERIOD, [(0, ofs)], amp, saves)
-    bench.settled_start(wave, WINDOW)
-    point = bench.window(wave, WINDOW)
-
-    # the corner; nominal runs also record the enable time and a whole burst
-    if bench.nominal:
-        stop_en = 3 * WINDOW
-        wave = bench.run("corner", bench.header, stop_en + 2.2 * PERIOD, [(0, ofs)], amp,
-                         saves, en_stop=stop_en + 0.3e-6)
-        start = stop_en - PERIOD
-    else:
-        wave = bench.run("corner", bench.header, WINDOW + 2 * PERIOD, [(0, ofs)], amp, saves)
-        start = WINDOW + PERIOD
-    run_start = bench.settled_start(wave, start - PERIOD)
-    corner = bench.window(wave, start)
-    corner["period_clocks"] = bench.period(wave, start - PERIOD, start + PERIOD)
+    # read-back at the trim point, and the trim point again where it moves the code
+    wave = bench.run("trim_point", bench.trim_header, READING + PERIOD, [(0, ofs)], first.code, saves)
+    point = bench.window(wave, READING)
+    amp = trim.amplitude_trim([(AMP_PROBE_CODE, reading_a["amp_ua"]), (first.code, point["amp_ua"])])
+    readback_ua = point["amp_ua"]
+    if amp.code != first.code:
+        wave = bench.run("trim_point_moved", bench.trim_header, READING + PERIOD, [(0, ofs)], amp.code, saves)
+        point = bench.window(wave, READING)
 
     print(f"ofs_code = {ofs}")
-    print(f"amp_code = {amp}")
+    print(f"amp_code = {amp.code}")
+    print(f"amp_code_first = {first.code}")
+    print(f"amp_code_needed = {first.needed:.3f}")
     print(f"trim_dc_a_ua = {reading_a['dc_ua']:.4f}")
     print(f"trim_dc_b_ua = {reading_b['dc_ua']:.4f}")
     print(f"trim_amp_ua = {reading_a['amp_ua']:.4f}")
+    print(f"amp_readback_ua = {readback_ua:.4f}")
     print(f"amp_trim_point_ua = {point['amp_ua']:.4f}")
     print(f"dc_trim_point_ua = {abs(point['dc_ua']):.4f}")
+
+    # OFS at both ends, for the crossing runs
+    if args.ofs_ends:
+        sfdr = {}
+        for code in (0, 31):
+            ends = corner_window(bench, f"corner_ofs{code}", code, amp.code, saves)
+            sfdr[f"sfdr_ofs{code}_db"] = ends["sfdr_db"]
+            print(f"sfdr_ofs{code}_db = {ends['sfdr_db']:.3f}")
+            print(f"amp_ofs{code}_ua = {ends['amp_ua']:.4f}")
+            print(f"cm_mean_mv = {abs(ends['cm_mv']):.3f}")
+        print(f"sfdr_ofs_ends_db = {measure.lowest(sfdr)[1]:.3f}")
+        print_changes(bench)
+        return 0
+
+    # the corner: a sample's run records one period to settle and one to read
+    if args.short or bench.sample:
+        corner = corner_window(bench, "corner", ofs, amp.code, saves)
+        print_corner(corner)
+        print_changes(bench)
+        return 0
+
+    # nominal corner: enable time, then a whole burst
+    final_start = T_EN + FINAL_AFTER
+    start = final_start + PERIOD
+    stop_en = start + PERIOD + 0.3e-6
+    wave = bench.run("corner", bench.header, stop_en + 2.2 * PERIOD, [(0, ofs)], amp.code, saves, en_stop=stop_en)
+    time = wave["time"]
+    current = wave["i(vmp)"]
+    corner = bench.window(wave, start)
+    corner["period_clocks"] = bench.period(wave, start - PERIOD, start + PERIOD)
+    corner["cm_mv"] = bench.common_mode_mv(wave, start)
+    print_corner(corner)
+
+    enabled, _ = measure.enable_time(time, current, F0, T_EN, 1 / CLOCK_HZ, FINAL_AFTER, 0.02, AGREE)
+    print(f"t_enable_us = {enabled * 1e6:.3f}")
+
+    charge, burst = measure.burst_average(time, current, wave["v(xdut.rst)"], wave["v(xdut.pd)"])
+    print(f"burst_charge_pc = {charge * 1e12:.3f}")
+    print(f"burst_average_ua = {abs(burst) * 1e6:.4f}")
+
+    for name, body in (("body_vref", f"VBODY body 0 {bench.vref}"), ("body_vss", "VBODY body 0 0")):
+        tied = bench.run(name, bench.header, READING + PERIOD, [(0, ofs)], amp.code, saves + ["i(vbody)"],
+                         body=body)
+        print(f"dc_{name}_ua = {bench.body_current(tied, READING) * 1e6:.4f}")
+
+    # every reading of this chain must start after the enable time
+    for name, reading in bench.readings:
+        if reading < T_EN + enabled:
+            raise BenchError(f"{name}: the reading at {reading * 1e6:.1f} us starts before the enable time "
+                             f"of {enabled * 1e6:.1f} us after EN")
+    print_changes(bench)
+    return 0
+
+
+def print_corner(corner):
     print(f"period_clocks = {corner['period_clocks']:.5f}")
     print(f"sfdr_db = {corner['sfdr_db']:.3f}")
     print(f"dc_abs_ua = {abs(corner['dc_ua']):.4f}")
     print(f"amp_ua = {corner['amp_ua']:.4f}")
     print(f"idd_ua = {corner['idd_ua']:.2f}")
+    print(f"cm_mean_mv = {abs(corner['cm_mv']):.3f}")
 
-    if bench.nominal:
-        time = wave["time"]
-        current = wave["i(vmp)"]
-        ends, envelope = measure.envelope(time, current, F0, T_EN, start + PERIOD, 1 / CLOCK_HZ)
-        outside = np.abs(envelope - corner["amp_ua"] * 1e-6) > 0.02 * corner["amp_ua"] * 1e-6
-        if not np.any(outside):
-            raise BenchError("the envelope never left the 2% band: the record does not start at rest")
-        enabled = ends[np.nonzero(outside)[0][-1] + 1] if np.nonzero(outside)[0][-1] + 1 < ends.size else None
-        if enabled is None:
-            raise BenchError("the amplitude never settled within 2%")
-        print(f"t_enable_us = {(enabled - T_EN) * 1e6:.3f}")
 
-        pd = wave["v(xdut.pd)"]
-        high = 0.5 * np.max(pd)
-        rises = time[1:][(pd[:-1] < high) & (pd[1:] >= high) & (time[1:] > run_start)]
-        if rises.size == 0:
-            raise BenchError("the burst never ended: pd did not rise after EN fell")
-        burst_end = rises[0]
-        charge = measure.average(time, current, 0.0, time[-1]) * time[-1]
-        burst_ua = charge / (burst_end - run_start) * 1e6
-        print(f"burst_charge_pc = {charge * 1e12:.3f}")
-        print(f"burst_average_ua = {abs(burst_ua):.4f}")
-
-        for name, body in (("body_vref", f"VBODY body 0 {bench.vref}"), ("body_vss", "VBODY body 0 0")):
-            tied = bench.run(name, bench.header, WINDOW + PERIOD, [(0, ofs)], amp, saves + ["i(vbody)"], body=body)
-            bench.settled_start(tied, WINDOW)
-            # ngspice counts a source's current from its + node, here the body, through it
-            into_body = measure.average(tied["time"], tied["i(vbody)"], WINDOW, WINDOW + PERIOD)
-            print(f"dc_{name}_ua = {into_body * 1e6:.4f}")
-    return 0
+def print_changes(bench):
+    amplitude, dc = np.max(np.array(bench.changes), axis=0)
+    print(f"window_change_max_pct = {100 * amplitude:.4f}")
+    print(f"window_dc_change_max_ua = {dc * 1e6:.5f}")
 
 
 if __name__ == "__main__":

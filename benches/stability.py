@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ["scgen", "lpf", "core"]
-FIGURE = re.compile(r"^(pm_(?:scgen|lpf|driver|cm)_deg) = (\S+)\s*$", re.M)
+FIGURE = re.compile(r"^((?:pm|fc|iload)_[a-z0-9_]+) = (\S+)\s*$", re.M)
 
 
 def run(name, header, netlist, folder):

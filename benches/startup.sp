@@ -2,9 +2,10 @@ Stivra bias start-up: supply ramps of 1 us and 1 ms and a pd step
 * Each case has its own bias block, loaded like the blocks it feeds: an NMOS diode on the
 * generator's output, which sources, and a PMOS diode on each output that sinks.
 * t_start_us counts from the later of the ramp's end and the pd edge to the last exit from a
-* 2% band around the settled output current, and is never negative. The two ramps run as
-* two transients, because a slow ramp in the same circuit held the constant-supply copy
-* about 1% off its settled value until the ramp ended.
+* 2% band around the settled output current, and is never negative. ib_settled_ua is that
+* settled current for each case, because a bias resting at a false point settles quickly
+* too. The two ramps run as two transients, because a slow ramp in the same circuit held
+* the constant-supply copy about 1% off its settled value until the ramp ended.
 
 .param tramp=1u
 * Gear integration: the trapezoidal rule rings point to point on the diode loads at 50 ns steps
@@ -46,10 +47,12 @@ let t1 = (exit1 - 1u) * 1e6
 let t3 = (exit3 - 20.002u) * 1e6
 let t1 = (t1 + abs(t1)) / 2
 let t3 = (t3 + abs(t3)) / 2
-let ib_ua = abs(fin1) * 1e6
+let ib1 = abs(fin1) * 1e6
+let ib3 = abs(fin3) * 1e6
 echo "t_start_us = $&t1"
 echo "t_start_us = $&t3"
-echo "ib_settled_ua = $&ib_ua"
+echo "ib_settled_ua = $&ib1"
+echo "ib_settled_ua = $&ib3"
 
 * slow ramp
 alterparam tramp=1m
@@ -60,6 +63,8 @@ let dev2 = abs(i(vm1) - fin2) / abs(fin2) - 0.02
 meas tran exit2 when dev2=0 cross=last
 let t2 = (exit2 - 1m) * 1e6
 let t2 = (t2 + abs(t2)) / 2
+let ib2 = abs(fin2) * 1e6
 echo "t_start_us = $&t2"
+echo "ib_settled_ua = $&ib2"
 .endc
 .end

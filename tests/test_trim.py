@@ -96,3 +96,84 @@ def test_command_line(capsys):
 def test_command_line_refuses_bad_input(argv, capsys):
     assert trim.main(argv) == 2
     assert "stivra-trim:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", CASES["readback"], ids=lambda case: case["name"])
+def test_amplitude_read_back(case):
+    assert trim.amplitude_trim(case["readings"]).code == case["code"]
+
+
+@pytest.mark.parametrize("case", CASES["readback"], ids=lambda case: case["name"])
+def test_amplitude_readings_in_either_order(case):
+    forward = trim.amplitude_trim(case["readings"])
+    backward = trim.amplitude_trim(case["readings"][::-1])
+    assert (backward.code, backward.needed, backward.predicted_ua) == (forward.code, forward.needed,
+                                                                       forward.predicted_ua)
+
+
+@pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
+def test_amplitude_refused(case):
+    with pytest.raises(trim.TrimError, match=case["match"]):
+        trim.amplitude_trim(case["readings"])
+
+
+def test_amplitude_step_is_the_known_answer():
+    # one code moves C_F by 0.4/15 of C_F0, so 50 uA at code 7 reads 48.68 uA at code 8
+    assert trim.feedback_ratio(8) - trim.feedback_ratio(7) == pytest.approx(0.4 / 15)
+    assert trim.predicted_ua(7, 50.0, 8) == pytest.approx(48.684, abs=1e-3)
+    assert trim.predicted_ua(8, 48.684, 7) == pytest.approx(50.0, abs=1e-3)
+
+
+def test_code_needed_is_not_clipped():
+    # 61.555 uA at code 7 asks for code 15.55; code 15 is predicted at 50.61 uA and is taken
+    result = trim.amplitude_trim([(7, 61.555)])
+    assert result.needed == pytest.approx(15.55, abs=1e-3)
+    assert result.code == 15
+    assert result.end
+    assert result.predicted_ua == pytest.approx(50.61, abs=1e-2)
+    assert trim.amplitude_needed(7, 39.5) == pytest.approx(-0.77, abs=1e-2)
+
+
+def test_first_reading_within_range_is_not_an_end():
+    result = trim.amplitude_trim([(7, 50.4)])
+    assert (result.code, result.end, result.readback) == (7, False, None)
+
+
+@pytest.mark.parametrize("readings", [
+    [],
+    [(7, 50.4), (7, 50.5), (8, 50.0)],
+    [(7, "x"), (8, 50.0)],
+    [(7, 50.4), (None, 50.0)],
+    [(7, 50.4), (8, float("nan"))],
+    [(7, 50.4), (8, -50.0)],
+    [(7.5, 50.4)],
+])
+def test_missing_or_garbled_amplitude_readings_fail(readings):
+    with pytest.raises(trim.TrimError):
+        trim.amplitude_trim(readings)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_command_line_with_read_back(order, capsys):
+    amplitudes = [["--amplitude", "7:51.6"], ["--amplitude", "8:51.2"]]
+    if order:
+        amplitudes.reverse()
+    argv = ["--offset", "8:-0.048", "--offset", "23:3.792"] + amplitudes[0] + amplitudes[1]
+    assert trim.main(argv) == 0
+    out = capsys.readouterr().out.split("\n")
+    assert out[:3] == ["ofs = 8", "amp = 9", "amp_code_needed = 8.184"]
+    assert any("moves the code to 9" in line for line in out)
+
+
+def test_command_line_says_when_an_end_code_is_taken(capsys):
+    assert trim.main(["--offset", "8:-0.048", "--offset", "23:3.792", "--amplitude", "7:61.555",
+                      "--amplitude", "15:50.8"]) == 0
+    out = capsys.readouterr().out
+    assert "amp = 15" in out
+    assert "end code 15 is taken" in out
+
+
+def test_command_line_refuses_a_part_out_of_reach(capsys):
+    assert trim.main(["--offset", "8:-0.048", "--offset", "23:3.792", "--amplitude", "7:61.555",
+                      "--amplitude", "15:51.3"]) == 2
+    assert "no amplitude code" in capsys.readouterr().err

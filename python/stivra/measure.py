@@ -92,6 +92,119 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, value, threshold):
+    """Interpolated times where value falls through threshold."""
+    time, value = _check(time, value)
+    return rising_edges(time, -value, -threshold)
+
+
+def _half_swing(value, what):
+    top = np.max(value)
+    bottom = np.min(value)
+    if not top - bottom > 0:
+        raise MeasurementError(f"{what} never switches")
+    return 0.5 * (top + bottom)
+
+
+def run_start(time, rst):
+    """Time at which the sequencer enters RUN: the first fall of rst through half its swing."""
+    time, rst = _check(time, rst)
+    falls = falling_edges(time, rst, _half_swing(rst, "rst"))
+    if falls.size == 0:
+        raise MeasurementError("rst never falls: the sequencer never left reset")
+    return float(falls[0])
+
+
+def burst_end(time, pd, after):
+    """First rise of pd through half its swing after `after`: the macro powers down."""
+    time, pd = _check(time, pd)
+    rises = rising_edges(time, pd, _half_swing(pd, "pd"))
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasurementError("pd never rises after the burst: the burst did not end")
+    return float(rises[0])
+
+
+def charge(time, value, start, stop):
+    """Integral of value over [start, stop], keeping its sign."""
+    return average(time, value, start, stop) * (stop - start)
+
+
+def burst_average(time, current, rst, pd):
+    """Net charge of the whole record and its average current over the burst.
+
+    The burst runs from the start of RUN to the power-down that ends it. The charge is
+    taken over the whole record, so any current before RUN or after power-down counts.
+    """
+    time, current = _check(time, current)
+    start = run_start(time, rst)
+    stop = burst_end(time, pd, start)
+    net = charge(time, current, time[0], time[-1])
+    return net, net / (stop - start)
+
+
+def common_mode(time, outp, outn, reference, start, stop):
+    """Mean over [start, stop] of the outputs' average minus the reference, signed."""
+    time, outp = _check(time, outp)
+    _, outn = _check(time, outn)
+    _, reference = _check(time, reference)
+    return average(time, 0.5 * (outp + outn) - reference, start, stop)
+
+
+def window_change(time, value, frequency, start):
+    """Change from the period before `start` to the period after it.
+
+    Returns the relative change of the fundamental and the change of the DC value. A
+    window that reads the same as the one before it shows that the run has settled.
+    """
+    before = harmonics(time, value, frequency, start - 1 / frequency, 1, 1)
+    after = harmonics(time, value, frequency, start, 1, 1)
+    if before[1] <= 0 or after[1] <= 0:
+        raise MeasurementError("no fundamental in a window")
+    return float(after[1] / before[1] - 1), float(after[0] - before[0])
+
+
+def enable_time(time, value, frequency, enable_at, step, final_after=150e-6, band=0.02, agree=0.005):
+    """Time from `enable_at` to the end of the first one-period window within `band` for good.
+
+    The final amplitude is read from the one-period window that starts `final_after`
+    past the enable, and the next window must agree with it within `agree`, or the
+    record is refused as unsettled. Windows end every `step` from one period after the
+    enable, so the figure carries the lag of one window.
+    """
+    period = 1 / frequency
+    final_start = enable_at + final_after
+    change, _ = window_change(time, value, frequency, final_start + period)
+    if abs(change) > agree:
+        raise MeasurementError(f"the amplitude moves by {100 * change:.2f}% between the windows at "
+                               f"{final_start * 1e6:.1f} and {(final_start + period) * 1e6:.1f} us: not settled")
+    final = harmonics(time, value, frequency, final_start, 1, 1)[1]
+    ends, amplitude = envelope(time, value, frequency, enable_at, final_start + period, step)
+    outside = np.nonzero(np.abs(amplitude - final) > band * final)[0]
+    if outside.size == 0:
+        raise MeasurementError("the envelope never leaves the band: the record does not start at rest")
+    if outside[-1] + 1 >= ends.size:
+        raise MeasurementError("the amplitude does not stay within the band")
+    return float(ends[outside[-1] + 1] - enable_at), float(final)
+
+
+def lowest(figures):
+    """Name and value of the lowest of named figures."""
+    if not figures:
+        raise MeasurementError("no figures to compare")
+    values = {}
+    for name, value in dict(figures).items():
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} is not a number: {value!r}") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        values[name] = value
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
 def period_clocks(time, value, clock_time, clock_value, clock_threshold, start, stop):
     """Output period in clock cycles between start and stop.
 
