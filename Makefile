@@ -4,9 +4,9 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/stivra_seq.sv
 
-.PHONY: all gmid rtl test seqbench signoff pending clean
+.PHONY: all gmid rtl test seqbench signoff pending clean layout design core-offset offset-sweep
 
-all: gmid rtl
+all: gmid rtl layout
 
 gmid: $(BUILD)/gmid/nfet_L1.csv
 
@@ -29,5 +29,45 @@ test: all
 pending:
 	@cat signoff/pending
 
+# design testbenches, not sign-off: each runs at the three corners on the schematic
+DESIGN_BENCHES ?= core_dac core_off core_tran
+
+design: all
+	signoff sim benches/design.toml $(DESIGN_BENCHES) -j 3 --out $(BUILD)/signoff/design
+
+core-offset: all
+	status=0; signoff sim benches/design.toml core_offset -j 3 --out $(BUILD)/signoff/design-core_offset || status=$$?; \
+	$(PYTHON) tools/record_design.py core_offset $(BUILD)/signoff/design-core_offset doc/core-offset.md \
+	  "Core offset before trim, by device and over 40 mismatch samples"; exit $$status
+
+# whole circuit, 50 samples a corner, about 2 core-minutes a sample
+offset-sweep: all
+	status=0; signoff sim benches/design.toml offset_sweep --corner tt,ss_cold -j 2 --out $(BUILD)/signoff/design-offset_sweep || status=$$?; \
+	$(PYTHON) tools/record_design.py offset_sweep $(BUILD)/signoff/design-offset_sweep doc/offset-sweep.md \
+	  "Untrimmed offset of the whole circuit over 50 mismatch samples"; exit $$status
+
 clean:
 	rm -rf $(BUILD)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	$(MAGIC) layout/stivra_core.tcl </dev/null
+	$(MAGIC) layout/stivra_core_extract.tcl </dev/null
+
+.PHONY: blocks offset crossings
+
+blocks:
+	signoff sim benches/blocks.toml scgen_tran lpf_ac lpf_tran --samples 0 -j 3 --out $(BUILD)/signoff/blocks
+
+offset:
+	signoff sim benches/blocks.toml scgen_offset lpf_offset --samples 30 -j 3 --out $(BUILD)/signoff/offset
+
+crossings: all
+	signoff sim benches/crossings.toml scgen_tran lpf_ac lpf_tran clkmon stability zout off startup --samples 0 -j 3 --out $(BUILD)/signoff/crossings-blocks
+	signoff sim benches/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3 --out $(BUILD)/signoff/crossings-main
+
+.PHONY: layout-png
+
+layout-png: layout
+	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/gds/stivra_core.gds doc/stivra_core_layout.png

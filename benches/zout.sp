@@ -9,6 +9,7 @@ Stivra output impedance at 50 kHz, each side in turn, bench load in place, body 
 * and 31. The DC input goes through the bench's 1 kOhm input resistors. It starts at
 * +/-0.25 V and is corrected once from a first operating point, so the currents do not
 * depend on R_S or the DAC.
+* The 200 fF route from the core to the macro's pins counts as part of each side.
 * zout_cm_mohm drives both outputs with the same current, body floating, and reads the
 * common-mode voltage over the total current.
 
@@ -38,6 +39,9 @@ XDUT vdd 0 vref ib pd inp inn vcmd ofs0 ofs1 ofs2 ofs3 ofs4 outp outn stivra_cor
 XLP outp body side_load
 XLN outn body side_load
 RBODY body 0 1G
+* route from the core to the macro edge, the top netlist's estimate
+CRP outp 0 200f
+CRN outn 0 200f
 .ends
 
 * at rest, OFS 15

@@ -118,6 +118,14 @@ XAN VDD VSS INN B gn IB pbc nbias PD pdb stivra_core_amp
 XCGP gp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCGN gn VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* Output capacitors set the common-mode loop's crossover below the driver loops'. Without
+* them the drawn core's common-mode margin fell to 36 deg at ss_cold with one output device
+* at 130 uA (stability bench on the extracted core), because above the driver crossover the
+* wiring on A and B loads the outputs. About 0.65 pF each costs 0.2 MOhm of output impedance
+* at ss_cold.
+XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
 * output PMOS, 30 to 130 uA, well tied to its source to avoid the body effect
 * L=0.25 (pfet_L0.25 table) lowers Vsg by about 0.1 V against L=0.5. At 130 uA the gate
 * reaches 0.24 V at tt and 0.12 V at ss_cold (core_tran runs).
@@ -151,18 +159,5 @@ Xoffnb nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xoffntl ntl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffsnk nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffca vcasc PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-* outputs run about 1 mm to the macro edge
-Cw_outp OUTP VSS 200f
-Cw_outn OUTN VSS 200f
-* PG spans the source and DAC array
-Cw_pg PG VSS 50f
-* VCMD runs to lpf2
-Cw_vcmd VCMD VSS 100f
-Cw_a A VSS 30f
-Cw_b B VSS 30f
-Cw_gp gp VSS 20f
-Cw_gn gn VSS 20f
 
 .ends stivra_core
