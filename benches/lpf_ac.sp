@@ -26,8 +26,17 @@ xloadn 0 OUTN 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=2
 Cw_loadp OUTP 0 30f
 Cw_loadn OUTN 0 30f
 
+* ideal reference: the same passives around ideal amplifiers, output common mode at VREF
+vcmref RCM 0 {vref}
+xrc1ref 0 INP INN RS1P RS1N RMIDP RMIDN RCMS1 stivra_lpf_rc
+eo1p RMIDN RCM RS1P RS1N 5e5
+eo1n RMIDP RCM RS1N RS1P 5e5
+xrc2ref 0 RMIDP RMIDN RS2P RS2N ROUTP ROUTN RCMS2 stivra_lpf_rc
+eo2p ROUTN RCM RS2P RS2N 5e5
+eo2n ROUTP RCM RS2N RS2P 5e5
+
 .control
-save v(VDD) v(INP) v(INN) v(MIDP) v(MIDN) v(OUTP) v(OUTN) i(vsup)
+save v(VDD) v(INP) v(INN) v(MIDP) v(MIDN) v(OUTP) v(OUTN) i(vsup) v(RMIDP) v(RMIDN) v(ROUTP) v(ROUTN)
 op
 let idd_ua = -i(vsup)*1e6
 let vsupply = v(VDD)
@@ -53,6 +62,18 @@ meas ac lpf2_pole_hz when g2=$&half2
 meas ac lpf1_gain_50k find g1 at=50k
 meas ac lpf2_gain_50k find g2 at=50k
 meas ac cascade_gain_50k find gc at=50k
+
+* gain error at 50 kHz against the ideal reference
+let r1 = mag((v(RMIDP)-v(RMIDN))/(v(INP)-v(INN)))
+let r2 = mag((v(ROUTP)-v(ROUTN))/(v(RMIDP)-v(RMIDN)))
+let e1 = 100*(g1/r1 - 1)
+let e2 = 100*(g2/r2 - 1)
+let eref = r1
+meas ac ideal_gain_50k find eref at=50k
+meas ac lpf1_gain_error_pct find e1 at=50k
+meas ac lpf2_gain_error_pct find e2 at=50k
+let half0 = r1[0]/sqrt(2)
+meas ac ideal_pole_hz when r1=$&half0
 
 * power-down: the bias sink is off as well
 alter vpd dc = $vsupply

@@ -11,10 +11,16 @@ IB vddb ib 10u
 VPD spd 0 0
 RPD spd pd 1k
 
-* lpf1 input resistors to a node held at VREF, plus wiring
+* lpf1 input resistors, 1 MOhm in four segments to a node held at VREF, plus wiring
 VLOAD vload 0 {vref}
-XRLP outp vload 0 sky130_fd_pr__res_high_po w=1 l=614
-XRLN outn vload 0 sky130_fd_pr__res_high_po w=1 l=614
+XRLP1 outp lp1 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLP2 lp1 lp2 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLP3 lp2 lp3 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLP4 lp3 vload 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN1 outn ln1 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN2 ln1 ln2 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN3 ln2 ln3 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN4 ln3 vload 0 sky130_fd_pr__res_high_po w=1 l=786.6
 CLP outp 0 0.3p
 CLN outn 0 0.3p
 
@@ -142,7 +148,7 @@ XDUT vdd 0 vref ib pd rst clk amp0 amp1 amp2 amp3
 
 .control
 * measurement window: three whole periods after the first
-save v(outp) v(outn) i(vdd) v(xdut.sump) v(xdut.sumn)
+save v(outp) v(outn) i(vdd) v(xdut.sump) v(xdut.sumn) v(vref)
 let f0 = 50e3
 let tck = 625e-9
 let t1 = 2e-6 + 32*tck
@@ -176,6 +182,17 @@ foreach code 7 0 15
   meas tran sumpeak max sumdiff from=$&t1 to=$&t2
   meas tran iavg avg i(vdd) from=$&t1 to=$&t2
   let sfdr = 20*log10(fund/hmax)
+
+  * ideal amplifier: fundamental of the table after the hold (63.537 units) times VREF over C_F in units
+  meas tran vrefavg avg v(vref) from=$&t1 to=$&t2
+  meas tran vdc avg vd from=$&t1 to=$&t2
+  let bits = $code
+  let b1 = floor(bits/2)
+  let b2 = floor(bits/4)
+  let b3 = floor(bits/8)
+  let cf = 163 + 5*(bits-2*b1) + 11*(b1-2*b2) + 22*(b2-2*b3) + 43*b3
+  let ideal = 63.537*vrefavg/cf
+  let error_pct = 100*(fund/ideal - 1)
   let idd = -iavg*1e6
   if $code = 7
     echo "amp_vpk = $&fund"
@@ -184,15 +201,21 @@ foreach code 7 0 15
     echo "idd_ua = $&idd"
     let sumpeak_mv = sumpeak*1e3
     echo "sum_diff_peak_mv = $&sumpeak_mv"
+    echo "ideal_vpk = $&ideal"
+    echo "gain_error_pct = $&error_pct"
+    let vdc_mv = vdc*1e3
+    echo "out_dc_mv = $&vdc_mv"
   end
   if $code = 0
     echo "amp_code0_vpk = $&fund"
     echo "sfdr_code0_db = $&sfdr"
+    echo "gain_error_code0_pct = $&error_pct"
     set amp0 = "$&fund"
   end
   if $code = 15
     echo "amp_code15_vpk = $&fund"
     echo "sfdr_code15_db = $&sfdr"
+    echo "gain_error_code15_pct = $&error_pct"
     set amp15 = "$&fund"
   end
 end

@@ -13,9 +13,10 @@ xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=1
 * input stage
 * tail 10 uA, 2x the bias diode
 xmt TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-* gm/ID 23 at L=1 (nfet_L1 table): 0.125 uA/um, weak inversion keeps the tail above 0.2 V at ss
-xm1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
-xm2 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+* gm/ID 23 at L=2 (nfet_L2 table): 0.0625 uA/um, weak inversion keeps the tail above 0.2 V at ss
+* The pair sets most of the section's offset, so it has 160 um2 a side.
+xm1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xm2 X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 * gm/ID 9 (pfet_L2 table at W/L = 4), 6 uA, gates driven by the CMFB. L=3 for matching.
 xm3 X1 G VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm4 X2 G VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -34,18 +35,22 @@ xm7 OUTP IB VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=6
 xm8 OUTN IB VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74
 
 * Miller compensation
-* 2 pF for about 9 MHz with gm1 near 115 uS, zero nulled by about 1/gm5
+* 0.83 pF for about 22 MHz with gm1 near 115 uS, zero nulled by about 1/gm5
 xrz1 X1 Z1 VSS sky130_fd_pr__res_high_po w=2 l=50
 xrz2 X2 Z2 VSS sky130_fd_pr__res_high_po w=2 l=50
-xcc1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcc2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcc1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * common-mode error amplifier
 * VCM reaches a gate only, so the section draws no current from it
-* 6 uA tail, gm/ID 21 pair at L=1 (nfet_L1 table)
-xmtc CTAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcs D CMS CTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-xmcr VDD VCM CTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* 5.5 uA tail, twice what the diode needs, gm/ID 21 pair at L=1 (nfet_L1 table)
+xmtc CTAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.6 as=1.6 pd=11.58 ps=11.58
+xmcs D CMS CSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xmcr VDD VCM CSR VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* 60 kOhm of degeneration cuts the pair's gm by three. The common-mode loop crossed over too
+* close to the output pole once Cc was cut for the differential bandwidth.
+xrcs CSS CTAIL VSS sky130_fd_pr__res_high_po w=0.5 l=90
+xrcr CSR CTAIL VSS sky130_fd_pr__res_high_po w=0.5 l=90
 
 * The diode's gate G is one nfet Vgs below its drain D through the follower. Without the
 * shift D would sit one pfet Vsg below VDD and the pair would leave saturation at VCM = 1.27 V.
@@ -66,6 +71,11 @@ xmoffg G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmoffnb NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffx1 X1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmoffx2 X2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MIM bottom plates of Cc (outputs) and of the bypass (G), 2.1% plus 5 fF lead as in stivra_lpf
+Cbp_outp OUTP VSS 47f
+Cbp_outn OUTN VSS 47f
+Cbp_g G VSS 47f
 
 * wire load estimates
 * bias line runs to both output pfets

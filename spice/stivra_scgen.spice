@@ -102,12 +102,15 @@ XS5 BP5 ACT5 ACTB5 IDLE5 VREF VDD VSS stivra_scgen_sw wn=0.96 wi=0.42
 XS6 BP6 ACT6 ACTB6 IDLE6 VREF VDD VSS stivra_scgen_sw wn=0.48 wi=0.42
 XS7 BP7 ACT7 ACTB7 IDLE7 VREF VDD VSS stivra_scgen_sw wn=0.42 wi=0.42
 
-* feedback capacitor, 160 units fixed
+* feedback capacitor, 163 units fixed
+* C_F0 is 203.75 units, centred between the needs at the two extreme passive crossings.
 XF0 SUM OUT VSS stivra_scgen_cu64
 XF1 SUM OUT VSS stivra_scgen_cu64
 XF2 SUM OUT VSS stivra_scgen_cu32
+XF3 SUM OUT VSS stivra_scgen_cu2
+XF4 SUM OUT VSS stivra_scgen_cu
 
-* trim of 5, 11, 21 and 43 units
+* trim of 5, 11, 22 and 43 units
 XT0A SUM T0 VSS stivra_scgen_cu4
 XT0B SUM T0 VSS stivra_scgen_cu
 XT1A SUM T1 VSS stivra_scgen_cu8
@@ -115,7 +118,7 @@ XT1B SUM T1 VSS stivra_scgen_cu2
 XT1C SUM T1 VSS stivra_scgen_cu
 XT2A SUM T2 VSS stivra_scgen_cu16
 XT2B SUM T2 VSS stivra_scgen_cu4
-XT2C SUM T2 VSS stivra_scgen_cu
+XT2C SUM T2 VSS stivra_scgen_cu2
 XT3A SUM T3 VSS stivra_scgen_cu32
 XT3B SUM T3 VSS stivra_scgen_cu8
 XT3C SUM T3 VSS stivra_scgen_cu2

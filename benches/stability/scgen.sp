@@ -10,10 +10,16 @@ RPD spd pd 1k
 VPDB spdb 0 {vdd}
 RPDB spdb pdb 1k
 
-* lpf1 input resistors to a node held at VREF, plus wiring
+* lpf1 input resistors, 1 MOhm in four segments to a node held at VREF, plus wiring
 VLOAD vload 0 {vref}
-XRLP outp vload 0 sky130_fd_pr__res_high_po w=1 l=614
-XRLN outn vload 0 sky130_fd_pr__res_high_po w=1 l=614
+XRLP1 outp lp1 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLP2 lp1 lp2 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLP3 lp2 lp3 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLP4 lp3 vload 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN1 outn ln1 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN2 ln1 ln2 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN3 ln2 ln3 0 sky130_fd_pr__res_high_po w=1 l=786.6
+XRLN4 ln3 vload 0 sky130_fd_pr__res_high_po w=1 l=786.6
 CLP outp 0 0.3p
 CLN outn 0 0.3p
 

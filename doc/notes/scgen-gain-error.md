@@ -9,3 +9,12 @@ The ideal need for 0.29 V is 197.2 C_u (fundamental of the table 63.64 units, ho
 What the trim cannot take out is the change of the error between the trim point and the corner, about 0.6% from tt to ff_hot.
 
 Reaching 0.5% needs a loop gain of 46 dB, either about twice the input-pair current (roughly 60 uA more) or an lpf1 input resistor of 600 kOhm or more.
+
+## Fix
+
+The error was later cut to about 0.2% or less at every corner, in two steps.
+lpf1's input resistors went from 200 kOhm to 1 MOhm (the pole stays at 125 kHz with a fifth of C2), which alone lifted the transfer loop gain to 50.4 and 51.8 dB at tt (codes 0 and 15) but left 47.7 dB at ff_hot.
+The input pair then got twice the current (120 uA tail), the folding sources' fixed part 30 uA, and the PMOS and NMOS cascodes L=1, which gives 57.3 to 58.7 dB at tt, 59.1 to 60.4 dB at ss_cold and 54.3 to 55.8 dB at ff_hot (benches/stability/scgen.sp, with the final pair of 120 um2 a side).
+Against an ideal amplifier the amplitude at code 7 is now 0.13% low at tt and ss_cold and 0.19% low at ff_hot, and the worst is 0.21% at ff_hot and code 0 (make blocks, scgen_tran, schematic, 2026-12-23).
+C_F0 is now 203.75 units, centred on the measured need at the passive crossings (see the note on the amplitude trim span).
+The OTA draws 186 uA instead of 125 uA.
