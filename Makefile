@@ -22,9 +22,12 @@ $(BUILD)/rtl/stivra_seq.vvp: $(RTL) rtl/stivra_seq_cosim.sv
 seqbench:
 	bash benches/seqbench.sh $(BUILD)/seqbench
 
+# every configuration in signoff/ (the locked limits files are included by them)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/stivra.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -58,12 +61,12 @@ layout:
 .PHONY: blocks offset crossings
 
 blocks:
-	signoff sim benches/blocks.toml scgen_tran lpf_ac lpf_tran --samples 0 -j 3 --out $(BUILD)/signoff/blocks
+	signoff sim benches/design.toml scgen_tran lpf_ac lpf_tran --samples 0 -j 3 --out $(BUILD)/signoff/blocks
 
 offset:
-	signoff sim benches/blocks.toml scgen_offset lpf_offset --samples 30 -j 3 --out $(BUILD)/signoff/offset
+	signoff sim benches/design.toml scgen_offset lpf_offset --samples 30 -j 3 --out $(BUILD)/signoff/offset
 
-crossings: all
+crossings: all layout
 	signoff sim benches/crossings.toml scgen_tran lpf_ac lpf_tran clkmon stability zout off startup --samples 0 -j 3 --out $(BUILD)/signoff/crossings-blocks
 	signoff sim benches/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3 --out $(BUILD)/signoff/crossings-main
 
