@@ -228,6 +228,22 @@ def corner_window(bench, name, ofs, amp, saves):
     return figures
 
 
+def amplitude_or_end(needed, readings):
+    """The trim procedure's AMP code, or the nearest end code of a part that it refuses.
+
+    A tester would reject such a part. The bench reads it at the end code all the same, so
+    that the rows show how far it lands, and says so.
+    """
+    try:
+        return trim.amplitude_trim(readings)
+    except trim.TrimError as error:
+        code = min(max(int(round(needed)), 0), trim.AMP_CODES - 1)
+        print(f"main bench: the trim procedure refuses this part ({error}); it is read at code {code}",
+              file=sys.stderr)
+        print("trim_refused = 1")
+        return trim.AmplitudeTrim(code, needed, float("nan"), None, True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Stivra main bench")
     parser.add_argument("--short", action="store_true",
@@ -244,12 +260,14 @@ def main(argv=None):
     reading_a = bench.window(wave, READING)
     reading_b = bench.window(wave, SECOND_READING)
     ofs = trim.offset_code([(OFFSET_CODES[0], reading_a["dc_ua"]), (OFFSET_CODES[1], reading_b["dc_ua"])])
-    first = trim.amplitude_trim([(AMP_PROBE_CODE, reading_a["amp_ua"])])
+    needed = trim.amplitude_needed(AMP_PROBE_CODE, reading_a["amp_ua"])
+    print(f"amp_code_needed = {needed:.3f}")
+    first = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"])])
 
     # read-back at the trim point, and the trim point again where it moves the code
     wave = bench.run("trim_point", bench.trim_header, READING + PERIOD, [(0, ofs)], first.code, saves)
     point = bench.window(wave, READING)
-    amp = trim.amplitude_trim([(AMP_PROBE_CODE, reading_a["amp_ua"]), (first.code, point["amp_ua"])])
+    amp = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"]), (first.code, point["amp_ua"])])
     readback_ua = point["amp_ua"]
     if amp.code != first.code:
         wave = bench.run("trim_point_moved", bench.trim_header, READING + PERIOD, [(0, ofs)], amp.code, saves)
@@ -258,7 +276,6 @@ def main(argv=None):
     print(f"ofs_code = {ofs}")
     print(f"amp_code = {amp.code}")
     print(f"amp_code_first = {first.code}")
-    print(f"amp_code_needed = {first.needed:.3f}")
     print(f"trim_dc_a_ua = {reading_a['dc_ua']:.4f}")
     print(f"trim_dc_b_ua = {reading_b['dc_ua']:.4f}")
     print(f"trim_amp_ua = {reading_a['amp_ua']:.4f}")
