@@ -3,7 +3,8 @@ Stivra design review
 
 The plan was reviewed against the specification before any circuit was drawn, by
 reviewers who had no part in it and who worked concrete cases through it by hand. A
-second review of the plan added two more cases (S1 and S2). Every finding below held
+second review of the plan added two more cases (S1 and S2), and a review of the first
+whole circuit added R11 to R20 (last table). Every finding below held
 for the plan as it then stood. The table gives the failing case, its severity, the fix
 that the design now carries, and the run or test that covers it. Where a covering row
 is still pending, ``signoff/pending`` says so with its measured figure.
@@ -115,3 +116,111 @@ is still pending, ``signoff/pending`` says so with its measured figure.
        ramp as well as a fast one.
      - Rows power_on_reset (clkmon, 1 ms ramp with CLK running and EN low) and
        clock_monitor_timeout; clkmon's 1 us ramp prints t_por_us.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as netlists and benches, run again in CI, and run at the
+specification's crossings. Findings R11 to R20 hold for that circuit. Figures below name
+the run that made them; the README's results table gives the sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The amplitude trim ran out of range at the passive crossings: fast transistors
+       with the passives high needed code -0.71 and slow transistors with them low
+       needed 15.86. The passives span about 1.54, and generator gain errors of 1.1 to
+       1.8% that moved with code and corner added to it.
+     - Serious
+     - Generator OTA with twice the pair current and lpf1 input resistors of 1 MOhm
+       (gain error 0.1 to 0.2% against an ideal amplifier); lpf op-amps with more
+       loop gain at 50 kHz (0.11 to 0.12%); lpf resistors 1 um wide, which spread
+       less over the resistor corners; C_F0 centred at 203.75 units; the trim
+       procedure reads the amplitude back at the chosen code and steps once, and
+       takes an end code that lands within 2%. Still unmet at two crossings: fast transistors with the passives high need code -0.76 (the procedure refuses the part, code 0 reads about 48.7 uA) and slow transistors with them low need 15.66 (code 15 gives 50.85 uA). The passives alone span about 1.56 against the window's 1.542, and the specification fixes four pins over +/-20%.
+     - Rows amplitude_code_crossings and amplitude_trim_point_crossings of the crossing configuration, listed in ``signoff/pending`` as out of reach after three recorded attempts (doc/notes/amp-trim-span.md, doc/crossings.md); rows amplitude_trim_point and trim_coverage_trim_point at the locked corners; the trim-procedure tests of the read-back.
+   * - R12
+     - The driver and common-mode loops were judged only at rest, while each output
+       device swings from 30 to 130 uA.
+     - Serious
+     - The stability bench adds copies of the core with +50 and -50 uA of DC load
+       current at OFS 0 and 31 and prints the worst under pm_driver_deg and
+       pm_cm_deg. On the drawn core the swing cases first gave 36 deg for the
+       common-mode loop at ss_cold; a MIM capacitor of about 0.65 pF on each output
+       now sets its crossover below the driver loops'.
+     - Rows stability_driver and stability_cm on the extracted core (at least 60.8
+       and 65.9 deg, ``signoff sim ... stability``, 2026-12-23).
+   * - R13
+     - The start-up bench measured against each case's own final value, so a bias
+       resting at a false point (0.32 uA) would pass.
+     - Serious
+     - The bench prints the settled bias current of every case.
+     - Row bias_current (5 to 20 uA); the fault bias_startup_cut.
+   * - R14
+     - The output impedance was read at one operating point at an untrimmed code, and
+       its definition (half the differential impedance) was not stated.
+     - Serious
+     - zout adds +50 and -50 uA of DC load current at OFS 0 and 31 on each side and
+       prints the worst, with 200 fF for the route to the macro edge; zout_cm_mohm is
+       printed without a row; the README states the definition.
+     - Rows output_impedance and core_output_impedance on the extracted core.
+   * - R15
+     - A period test that a falling-edge counter passed, the DC sign tested one way,
+       and the enable time, settled start and burst charge computed in the bench with
+       no test.
+     - Serious
+     - The arithmetic is in ``python/stivra/measure.py`` with known-answer tests that
+       fail for a swapped edge, a swapped sign and a factor of 2.
+     - ``tests/test_measure.py`` (pytest in CI).
+   * - R16
+     - The enable time took its final value from the record's last window, and trim
+       readings could start before the amplitude had settled.
+     - Moderate
+     - The final value comes from a window 150 us after EN, and the next window must
+       agree within 0.5%; every reading must agree with the period before it (0.5%,
+       0.05 uA) and start after the measured enable time. The first reading moved
+       from 45 to 55 us.
+     - Row enable_time; the main bench fails a run that does not settle.
+   * - R17
+     - The common-mode loop's range came from the beta multiplier (about +/-3.6 uA at
+       ss_cold) and the sinks were not built from units of their reference.
+     - Moderate
+     - DDA tails from an 8-unit mirror on PG (range +/-7.3 to +/-8.8 uA over the
+       corners); sink reference of 156 PMOS units into 40 NMOS sink units, sinks of 78
+       of the same units; main prints cm_mean_mv.
+     - Row cm_correction_range (cmloop: range less twice the use, at every corner and
+       sample); ``make core-offset``.
+   * - R18
+     - At ss_cold the output device's gate must reach about 0.12 V at the current
+       peak, and OFS 31 adds 4 uA.
+     - Moderate
+     - SFDR is shown at ss_cold and slow-hot with OFS 0 and 31.
+       The gate of the output device reaches 0.12 V at ss_cold with 130 uA and the
+       loop keeps control (zout's swing case); no change was needed.
+     - Row sfdr_ofs_ends of the crossing configuration (ss_cold and slow-hot, OFS 0 and 31, at least 50 dB).
+   * - R19
+     - The offset ran off the DAC at under 3 sigma: unused seeds at ss_cold needed OFS
+       codes from 10 to 25.
+     - Serious
+     - A per-device sensitivity showed the driver amplifiers' fold sources, input
+       pairs and mirrors, the sinks and the top sources leading. They got area and
+       lower gm/ID (core alone: 0.72 to 0.26 uA sigma at tt), and the generator's and
+       filters' input pairs got area too.
+     - ``make core-offset`` (doc/core-offset.md) and ``make offset-sweep``
+       (doc/offset-sweep.md, 50 samples at tt and ss_cold): 0.50 and 0.49 uA sigma, needed codes 10.0 to 20.0, so the DAC covers 7.9 and 8.1 sigma.
+   * - R20
+     - The MIM bottom plates in lpf and core were not modelled, and the lpf margin was
+       50.3 deg at ff_hot.
+     - Moderate
+     - The lpf carries an estimated bottom-plate load (2.1% of each MIM plus 5 fF);
+       its common-mode pair got source resistors. The core's MIM bottom plates sit on
+       VSS or VDD and the drawn core is extracted.
+     - Row stability_lpf (at least 63.1 deg); stability_driver and stability_cm on
+       the extracted core.
