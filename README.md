@@ -20,64 +20,103 @@ first-order active-RC sections at 125 kHz take out most of the images at 31 and 
 times the output frequency. A closed-loop driver turns the filtered voltage into
 current through a 5 kOhm sense resistor, and a differential-difference amplifier holds
 the mean of the outputs at VREF. A 5-bit current DAC in the driver trims the offset and
-four binary capacitors trim the integrator's feedback capacitor.
+four binary capacitors trim the integrator's feedback capacitor (C_F0 is 203.75 units).
+
+The core (driver, sense resistors, trim DAC and common-mode loop) is drawn. A Magic
+script, `layout/stivra_core.tcl`, places the kit's device generators and draws every
+wire, and `make layout` writes `build/gds/stivra_core.gds` and its extracted netlist
+(`doc/layout.md` has the floorplan and the matching). The core measures 268.7 um by
+378.4 um. Every bench of `signoff/stivra.toml` simulates the extracted core, with the
+other blocks as schematics.
+
+![Drawn core](doc/stivra_core_layout.png)
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/stivra.toml` that `.ci/run` made
-on a clean clone on 2026-12-22 (SIGNOFF OPEN), on the schematic: no block is drawn yet,
-so nothing is extracted. The whole circuit is on transistors and the sequencer is
-co-simulated in Icarus. The main bench trims each corner and each of six
-fixed-seed mismatch samples at 27 C and 1.8 V, then runs the corner with those codes.
-Samples give the range over the six. No figure here comes from a model, because the
-model is not built yet.
+Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
+2026-12-23 (commit 5cf452b). `signoff run signoff/stivra.toml` ended SIGNOFF OPEN with
+25 of 28 rows met and the three rows of the model and the flow pending,
+`signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
+with its two amplitude rows unmet and pending. The core is the extracted layout in
+every bench; the bias, generator, filters and buffers are schematics, and the sequencer
+is co-simulated in Icarus. The main bench trims each corner and each of six fixed-seed
+mismatch samples at 27 C and 1.8 V, then runs the corner with those codes. Samples give
+the range over the 18. No figure here comes from a model, because the model is not
+built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples (18) |
 |---|---|---|---|---|---|
 | Output period (function, function_tt) | 31.99 to 32.01 clocks | 32.000 | 32.000 | 32.000 | |
-| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 65.0 | 63.6 | 65.0 | 61.8 to 65.3 |
-| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.124 | 0.138 | 0.018 to 0.207 |
-| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 49.43 | 49.50 | 50.38 | 49.27 to 50.54 |
-| Amplitude at the corner (amplitude) | 46 to 54 uA | 49.43 | 51.06 | 48.42 | 48.25 to 51.15 |
-| Chosen codes OFS / AMP | | 15 / 7 | 15 / 0 | 16 / 15 | OFS 11 to 18 |
-| Output impedance of each side (output_impedance) | at least 1 MOhm | 3.37 | 3.98 | 2.50 | |
+| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 63.7 | 61.4 | 64.7 | 59.3 to 64.6 |
+| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.115 | 0.147 | 0.020 to 0.183 |
+| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 50.49 | 49.48 | 50.27 | 49.31 to 50.46 |
+| Amplitude at the corner (amplitude) | 46 to 54 uA | 50.49 | 51.18 | 48.29 | 48.10 to 51.37 |
+| Chosen codes OFS / AMP (needed AMP code) | | 15 / 6 (6.44) | 15 / 0 (-0.30) | 15 / 15 (15.15) | OFS 11 to 17 |
+| Output impedance of each side, extracted (output_impedance) | at least 1 MOhm | 1.69 | 1.28 | 1.35 | |
 | Enable to amplitude within 2% (enable_time) | at most 100 us | 42.5 | 46.9 | 42.5 | |
-| Supply current (supply_current) | at most 850 uA at tt | 563 | 439 | 755 | |
-| Current out of an output with EN low (disabled_current) | at most 10 nA | 0.21 | 0.22 | 0.86 | |
-| Phase margin, generator (stability_scgen) | at least 45 deg | 85.0 | 82.4 | 83.0 | |
-| Phase margin, filters (stability_lpf) | at least 45 deg | 57.3 | 64.5 | 50.3 | |
-| Phase margin, driver and reference (stability_driver) | at least 45 deg | 59.0 | 51.8 | 67.0 | |
-| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 74.7 | 71.0 | 76.3 | |
+| Supply current (supply_current) | at most 850 uA at tt | 656 | 515 | 872 | |
+| Current out of an output with EN low (disabled_current) | at most 10 nA | 2.36 | 2.13 | 1.97 | |
+| Phase margin, generator (stability_scgen) | at least 45 deg | 60.2 | 60.0 | 63.3 | |
+| Phase margin, filters (stability_lpf) | at least 45 deg | 66.6 | 68.5 | 63.1 | |
+| Phase margin, driver and reference (stability_driver) | at least 45 deg | 60.8 | 61.6 | 60.8 | |
+| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.2 | 67.2 | 65.9 | |
 | Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Model agreement, SFDR at 10 kHz, THD 2 to 33 | | not built | | | |
 | Sequencer routing and slack in the stock flow | | not built | | | |
 
-The project adds three rows of its own:
+The output impedance of each side (output_impedance, zout_min_mohm) is read at 50 kHz
+with the bench load in place on both sides and the body floating. A test current
+between one output and the body then returns through the other side's load and the
+core, so the common-mode loop carries no current and each side's figure is half the
+core's differential impedance. The bench reads both sides at rest and with +50 and
+-50 uA of DC load current at OFS 0 and 31, with 200 fF on each output for the route to
+the macro edge, and zout_min_mohm is the lowest of these ten. zout_cm_mohm, with both
+outputs driven by the same current, is printed without a row (about 0.013 MOhm). The
+stability rows are the worst over each loop at rest and with the output devices at
+both ends of their swing at OFS 0 and 31.
+
+The project adds rows of its own:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Average current of a whole burst, enable to power-down (burst_charge) | at most 0.5 uA | 0.145 | 0.139 | 0.157 |
+| Average current of a whole burst, enable to power-down (burst_charge) | at most 0.5 uA | 0.140 | 0.124 | 0.159 |
 | Supply at which the power-on reset lets go, 1 ms ramp (power_on_reset) | 1.0 to 1.55 V | 1.21 | 1.34 | 1.05 |
 | Clock-loss timeout (clock_monitor_timeout) | 3 to 8 us | 5.35 | 7.36 | 3.76 |
+| Settled bias current after each start-up case (bias_current) | 5 to 20 uA | 9.86 | 6.99 | 14.39 |
+| Common-mode correction range less twice its use, per sink, over the samples (cm_correction_range) | at least 0 uA | 5.04 to 6.82 | 4.12 to 5.67 | 3.88 to 5.57 |
+| SFDR at OFS 0 and 31, crossing configuration (sfdr_ofs_ends) | at least 50 dB | | 61.2 | 58.9 at slow-hot |
 
-Note that the amplitude code sits at the end of its range at ss_cold (0) and at ff_hot
-(15) for every sample, as the design review expected. The trim still lands within 0.8 uA
-of 50 uA there, but a further shift of the resistor corners would leave the window.
+The drawn core alone (`signoff/stivra_core.toml`) has zero DRC errors in the kit's
+KLayout deck and in Magic, matches its schematic in LVS, reads 1.69, 1.28 and 1.35 MOhm
+for core_output_impedance, and its planted layout fault (one finger of the DDA's OUTN
+sense device on OUTP) is caught by LVS.
 
-The SFDR and output impedance rows ask for the extracted driver. The core is not drawn
-yet, so both are met only on the schematic and stand in `signoff/pending`. The output
-impedance is measured on the core alone. The enable time is taken from one-period
-windows of the load current, so it includes one period (20 us) of window lag on top of
-the 32-clock wait. The main bench also prints the DC current into a body tied to VREF
-(about 1.3 uA at tt) and to VSS (about 87 uA at tt), which is why the body must float or
-be AC-coupled. That CI run took 24 minutes on 8 cores, 22.6 of them in the benches. A
-whole-circuit transient of 50 us at tt, run by hand outside CI, took 60 s of wall time
-on one core of this machine with the other cores idle, about 24 s per 20 us.
+The supply current at ff_hot is 872 uA. The specification sets the 850 uA limit at
+typical only, where the macro draws 656 uA; the resistor corner moves it most, because
+the beta multiplier's current goes as 1/R^2. The main bench also prints the DC current
+into a body tied to VREF (2.4 uA at tt) and to VSS (107 uA at tt), which is why the body
+must float or be AC-coupled.
 
-Not run yet: the crossing runs of each block's shortest bench (slow and cold at 1.98 V,
-fast and hot at 1.62 V, passives against transistors), which only the clock monitor has
-had, and the model.
+Every crossing of the specification's ranges (slow and hot, fast and cold, passives
+against transistors) has been run with each block's shortest bench (`doc/crossings.md`).
+Two cases are out of reach and stand in `signoff/pending` after three recorded attempts:
+with fast transistors and the passives high the amplitude needs AMP code -0.78, so the
+trim procedure refuses the part (code 0 reads 48.68 uA), and with slow transistors and
+the passives low it needs 15.61 (code 15 reads 50.79 uA, within 2%). The passives alone
+span about 1.56 against the feedback capacitor's window of 1.542 between codes -0.5 and
+15.5 (`doc/notes/amp-trim-span.md`).
+
+The untrimmed offset of the whole circuit over 50 fixed-seed samples (`make
+offset-sweep`, schematic, 2026-12-23) is 0.50 uA sigma at tt and 0.49 uA at ss_cold,
+with needed OFS codes from 10.0 to 20.0, so the DAC's +/-3.97 uA covers about 8 sigma.
+That sweep was not run at ff_hot; the core alone reads 0.29 uA sigma there (`make
+core-offset`).
+
+That CI run took 56 minutes on 8 cores, above the 30 minutes aimed at: `signoff/stivra.toml`
+took 36 minutes (its main bench holds the longest chains, which the settled-window checks
+lengthened by about a fifth), `signoff/stivra_crossings.toml` 17 minutes and
+`signoff/stivra_core.toml` 2 minutes. The three configurations run one after the other.
 
 ## Pins
 
@@ -97,28 +136,35 @@ voltage takes the loop's correction current.
 
 ## Trim
 
-The tester reads the DC output current at two OFS codes and the amplitude at one AMP
-code, at 27 C and 1.8 V, and `python3 -m stivra.trim` (with `python` on PYTHONPATH)
-turns the readings into codes:
+The tester reads the DC output current at two OFS codes and the amplitude at AMP code
+7, at 27 C and 1.8 V. `python3 -m stivra.trim` (with `python` on PYTHONPATH) turns the
+readings into codes and asks for a read-back of the amplitude at the chosen code:
 
 ```
-PYTHONPATH=python python3 -m stivra.trim --offset 8:-0.048 --offset 23:3.792 --amplitude 7:50.4
-ofs = 8
-amp = 7
+PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9395 --offset 23:1.9399 --amplitude 7:49.2374
+ofs = 15
+amp = 6
+amp_code_needed = 6.436
+amp_predicted_ua = 50.566
+read back the amplitude at code 6 and give it as a second --amplitude
 ```
 
-It refuses readings that give a DAC step far from 0.256 uA (a swapped or garbled
-reading) and codes beyond the ends of either DAC, rather than clipping them.
+With the read-back given as a second `--amplitude 6:50.4921`, the procedure keeps code 6
+or moves one step where the neighbour is predicted nearer 50 uA. It refuses readings
+that give a DAC step far from 0.256 uA (a swapped or garbled reading), an offset beyond
+the DAC, and a part where no AMP code is predicted within 2% of 50 uA. An end code that
+lands within 2% is taken, and the output says so. The readings above are those of the
+main bench at tt.
 
 ## Setting up and running
 
-The machine needs ngspice, Icarus Verilog, the sky130A kit under `$PDK_ROOT` and the
-sign-off command `signoff`, which the project uses as its sign-off and does not contain.
-On a fresh machine:
+The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT` and the sign-off command `signoff`, which the project uses as its sign-off and
+does not contain. On a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt && make     # gm/ID tables and the compiled sequencer
-make test                                              # pytest, then signoff run on signoff/stivra.toml
+python3 -m pip install -r requirements.txt && make     # gm/ID tables, the compiled sequencer, the core's layout
+make test                                              # pytest, then signoff run on every configuration in signoff/
 ```
 
 `bash .ci/run` does both, after installing what it needs. Only `SIGNOFF PASS` on the
@@ -126,17 +172,26 @@ last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every check 
 failed stands in `signoff/pending`, which CI prints at its end.
 
 While designing, one bench at one corner is run with
-`signoff sim signoff/stivra.toml BENCH --corner tt --samples 0`.
+`signoff sim signoff/stivra.toml BENCH --corner tt --samples 0`. Design testbenches that
+are not sign-off run from make targets through `benches/design.toml`, each at the three
+corners: `make design` (core DAC, off state, core transient), `make blocks` (generator and
+filter transients and AC), `make offset` (block offsets over 30 samples), `make
+core-offset` (per-device offset sensitivity and 40 samples of the core alone, recorded
+in `doc/core-offset.md`), `make offset-sweep` (the whole circuit's untrimmed offset over
+50 samples at tt and ss_cold, recorded in `doc/offset-sweep.md`, about 40 minutes on six
+cores) and `make crossings` (every block bench at the crossings, about an hour on three
+cores, see `doc/crossings.md`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top netlist `stivra.spice` |
+| layout/ | the core's layout script, its extraction and the picture script |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | sign-off benches (decks and command benches) and block testbenches |
+| benches/ | sign-off benches (decks and command benches), design testbenches and their configurations |
 | python/stivra/ | trim procedure and waveform measurements |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tools/ | the gm/ID table generator (`make gmid`) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and notes on design failures |
+| tools/ | the gm/ID table generator (`make gmid`) and the design-record writer |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, crossings, layout, offset records and notes on design failures |
