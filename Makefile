@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/stivra_seq.sv
 
-.PHONY: all gmid rtl test seqbench signoff pending clean layout design core-offset offset-sweep
+.PHONY: all gmid rtl test seqbench signoff pending clean layout layout-png design blocks offset core-offset offset-sweep crossings
 
 all: gmid rtl layout
 
@@ -58,7 +58,6 @@ layout:
 	$(MAGIC) layout/stivra_core.tcl </dev/null
 	$(MAGIC) layout/stivra_core_extract.tcl </dev/null
 
-.PHONY: blocks offset crossings
 
 blocks:
 	signoff sim benches/design.toml scgen_tran lpf_ac lpf_tran --samples 0 -j 3 --out $(BUILD)/signoff/blocks
@@ -66,11 +65,10 @@ blocks:
 offset:
 	signoff sim benches/design.toml scgen_offset lpf_offset --samples 30 -j 3 --out $(BUILD)/signoff/offset
 
-crossings: all layout
+crossings: all
 	signoff sim benches/crossings.toml scgen_tran lpf_ac lpf_tran clkmon stability zout off startup --samples 0 -j 3 --out $(BUILD)/signoff/crossings-blocks
 	signoff sim benches/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3 --out $(BUILD)/signoff/crossings-main
 
-.PHONY: layout-png
 
 layout-png: layout
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/gds/stivra_core.gds doc/stivra_core_layout.png

@@ -154,7 +154,7 @@ or moves one step where the neighbour is predicted nearer 50 uA. It refuses read
 that give a DAC step far from 0.256 uA (a swapped or garbled reading), an offset beyond
 the DAC, and a part where no AMP code is predicted within 2% of 50 uA. An end code that
 lands within 2% is taken, and the output says so. The readings above are those of the
-main bench at tt.
+main bench at tt in the clean-clone CI run (extracted core).
 
 ## Setting up and running
 
