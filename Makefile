@@ -4,7 +4,8 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/stivra_seq.sv
 
-.PHONY: all gmid rtl test seqbench signoff pending clean layout layout-png design blocks offset core-offset offset-sweep crossings
+.PHONY: all gmid rtl test seqbench signoff pending clean layout layout-png design blocks offset core-offset offset-sweep crossings \
+	flow res-noise scgen-zout datasheet zout-sweep model-records
 
 all: gmid rtl layout
 
@@ -72,3 +73,34 @@ crossings: all
 
 layout-png: layout
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/gds/stivra_core.gds doc/stivra_core_layout.png
+
+# sequencer through the stock OpenROAD flow, then STA at each corner alone
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+res-noise:
+	status=0; signoff sim benches/design.toml res_noise -j 2 --out $(BUILD)/signoff/design-res_noise || status=$$?; \
+	$(PYTHON) tools/record_design.py res_noise $(BUILD)/signoff/design-res_noise doc/res-noise.md \
+	  "Thermal noise of res_high_po in .noise against 4kT/R"; exit $$status
+
+scgen-zout:
+	status=0; signoff sim benches/design.toml scgen_zout -j 2 --out $(BUILD)/signoff/design-scgen_zout || status=$$?; \
+	$(PYTHON) tools/record_design.py scgen_zout $(BUILD)/signoff/design-scgen_zout doc/scgen-zout.md \
+	  "Generator output impedance and noise at 50 kHz in the hold state"; exit $$status
+
+# datasheet tables and plots from a finished signoff run
+RUNS ?= $(BUILD)/signoff
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUNS)
+	$(PYTHON) tools/plots.py waveform zout --runs $(RUNS)
+
+# output impedance from 1 kHz to 10 MHz at tt, extracted core and schematic core
+zout-sweep:
+	signoff sim benches/datasheet.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep
+	signoff sim benches/design.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep-schematic
+
+# the model's long records at three corners: full linearity, long spectra, trim over 200 draws
+model-records: all
+	signoff sim benches/datasheet.toml model_blocks -j 3 --out $(BUILD)/signoff/datasheet-model_blocks
+	$(PYTHON) tools/model_records.py $(BUILD)/signoff/datasheet-model_blocks doc/model-records.md

@@ -259,6 +259,9 @@ module stivra_seq_tb;
     check_known("clock stop");
     clock_on = 1'b1;
     clocks(4);
+    // Release the reset a quarter clock after the edge. Released on the edge itself, the
+    // RTL takes that edge and the netlist, a few ns later through its reset buffers, doesn't.
+    #(HALF / 2);
     clk_lost = 1'b0;
     clocks(100);
     en = 1'b0;

@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""Stivra model bench: block simulations set the model's parameters, then model against transistors."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from stivra import measure, trim  # noqa: E402
+import main as whole  # noqa: E402
+
+AMP_CODE = 7
+OFS_CODE = 15
+CLOCK_NS = 625.0
+DT_NS = 2.5
+ORDER = 7
+TRANSFER_SPAN = 0.3
+SOURCES = ["rtl/stivra_seq.sv", "model/stivra_model.sv", "model/stivra_model_tb.sv"]
+LINES = ([f"actp{j}" for j in range(8)] + [f"idlep{j}" for j in range(8)]
+         + [f"actn{j}" for j in range(8)] + [f"idlen{j}" for j in range(8)] + ["rst", "pd"])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def numbers(pattern, text, what):
+    found = re.findall(pattern, text, re.M)
+    if not found:
+        raise BenchError(f"{what} is missing from the block run")
+    return [tuple(float(value) for value in match) if isinstance(match, tuple) else float(match)
+            for match in found]
+
+
+def table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path} is not a table of {len(names)} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+class Blocks:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+
+    def run(self, name, body=None, params=""):
+        if body is None:
+            with open(os.path.join(ROOT, "benches", "model", f"{name}.sp")) as handle:
+                body = handle.read()
+        title, rest = body.split("\n", 1)
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"{title}\n.include {self.header}\n.include {self.netlist}\n{params}{rest}")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
+            handle.write(output)
+        if result.returncode != 0 or re.search(r"(?m)^Error|failed!|(?i:timestep too small)", output):
+            raise BenchError(f"block run {name} failed; see {self.folder}/{name}.log")
+        return output
+
+    # capacitor arrays
+    def feedback(self):
+        output = self.run("feedback")
+        values = {}
+        for code in range(16):
+            values[code] = numbers(rf"^feedback_f{code} (\S+)$", output, f"feedback_f{code}")[0]
+        unit = numbers(r"^array_f (\S+)$", output, "array_f")[0] / 64
+        return values, unit
+
+    # generator steps, driven by the RTL's own lines
+    def generator(self, lines_path):
+        events = read_lines(lines_path)
+        run_start = next(t for t, state in events if state["rst"] == 0 and t > 0)
+        step0 = run_start - CLOCK_NS / 2
+        shift = step0 - 2 * CLOCK_NS - 2000.0
+        shift = CLOCK_NS * np.floor(shift / CLOCK_NS)
+        stop = step0 - shift + 2 * 32 * CLOCK_NS + CLOCK_NS + 50.0
+        text = []
+        first = events[0][1]
+        for t, state in events:
+            if t - shift <= 0:
+                first = state
+        for name in LINES:
+            points = [f"0 {{vdd*{first[name]}}}"]
+            level = first[name]
+            for t, state in events:
+                if t - shift <= 0 or t - shift >= stop or state[name] == level:
+                    continue
+                points.append(f"{(t - shift) * 1e-9:.10g} {{vdd*{level}}}")
+                points.append(f"{(t - shift + 0.3) * 1e-9:.10g} {{vdd*{state[name]}}}")
+                level = state[name]
+            text.append(f"V{name} {name}_drive 0 PWL({' '.join(points)})")
+            text.append(f"XB{name} {name}_drive 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        with open(os.path.join(ROOT, "benches", "model", "generator.sp")) as handle:
+            body = handle.read().replace("*LINES*", "\n".join(text))
+        clock_delay = (CLOCK_NS / 2 - 1.0 - (shift % CLOCK_NS)) % CLOCK_NS
+        params = (f".param amp={AMP_CODE} clock_ns={CLOCK_NS}n clock_delay={clock_delay}n "
+                  f"stop={stop * 1e-9:.9g}\n")
+        self.run("generator", body, params)
+        wave = table(os.path.join(self.folder, "generator.dat"))
+        return generator_figures(wave, (step0 - shift) * 1e-9)
+
+    # filter sections
+    def lpf(self):
+        output = self.run("lpf")
+        sections = []
+        for name in ("first", "second"):
+            at_50k = complex(*numbers(rf"^{name}_50k (\S+) (\S+)$", output, f"{name}_50k")[0])
+            phase = -np.angle(at_50k)
+            sections.append((abs(at_50k) / np.cos(phase), 50e3 / np.tan(phase)))
+        return sections
+
+    # driver
+    def core(self):
+        output = self.run("core_dc")
+        sweep = table(os.path.join(self.folder, "core_transfer.dat"))
+        inside = np.abs(sweep["vdiff"]) <= TRANSFER_SPAN + 1e-9
+        fit = np.polynomial.polynomial.polyfit
+        transfer = fit(sweep["vdiff"][inside], sweep["idiff"][inside], ORDER)
+        gate_p = fit(sweep["vdiff"][inside], sweep["gp"][inside], ORDER)
+        gate_n = fit(sweep["vdiff"][inside], sweep["gn"][inside], ORDER)
+        codes = numbers(r"^dac_code (\d+) (\S+)$", output, "dac_code")
+        if [int(code) for code, _ in codes] != list(range(32)):
+            raise BenchError("the DAC run did not print all 32 codes")
+        step, zero = np.polyfit([code for code, _ in codes], [value * 1e-6 for _, value in codes], 1)
+        admittance = numbers(r"^output_admittance (\S+) (\S+)$", output, "output_admittance")[0]
+        ratio = numbers(r"^loop_ratio (\S+) (\S+)$", output, "loop_ratio")[0]
+        loop_ns = ratio[1] / (2 * np.pi * 150e3) * 1e9
+        # the DAC carries the offset at every code, so the transfer keeps none of its own
+        transfer[0] -= zero + step * OFS_CODE
+        return {
+            "transfer": transfer, "gate_p": gate_p, "gate_n": gate_n, "loop_ns": loop_ns,
+            "dac_zero_a": zero, "dac_step_a": step,
+            "output_conductance": 2 * admittance[0],
+            "output_capacitance": 2 * admittance[1] / (2 * np.pi * 50e3),
+        }
+
+
+def read_lines(path):
+    events = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 7 or any(c not in "01" for c in "".join(fields[1:])):
+                if len(fields) == 7 and "x" in "".join(fields[1:]):
+                    continue
+                raise BenchError(f"{path}: unreadable line {line.strip()!r}")
+            bits = {}
+            for group, name in zip(fields[1:5], ("actp", "idlep", "actn", "idlen")):
+                for j in range(8):
+                    bits[f"{name}{j}"] = int(group[7 - j])
+            bits["rst"] = int(fields[5])
+            bits["pd"] = int(fields[6])
+            events.append((float(fields[0]), bits))
+    if not events:
+        raise BenchError(f"{path} holds no line changes")
+    return events
+
+
+def generator_figures(wave, step0):
+    """Step weights of the second period, and the settling of its first step.
+
+    The settled value of step k is read 5 ns before step k + 1. Segment j turns on at
+    step j + 1 and off at step 16 - j on the P side, and 16 steps later on the N side.
+    """
+    time_s = wave["time"]
+    output = wave["v(gen_p)"] - wave["v(gen_n)"]
+    period = 32 * CLOCK_NS * 1e-9
+    start = step0 + period
+    settled = [np.interp(start + (k + 1) * CLOCK_NS * 1e-9 - 5e-9, time_s, output) for k in range(33)]
+    before = np.interp(start - 5e-9, time_s, output)
+    level = [before] + settled
+    weights = {}
+    for j in range(8):
+        weights[f"weight_on_p{j}"] = level[j + 2] - level[j + 1]
+        weights[f"weight_off_p{j}"] = level[16 - j] - level[17 - j]
+        weights[f"weight_on_n{j}"] = level[17 + j] - level[18 + j]
+        weights[f"weight_off_n{j}"] = level[33 - j] - level[32 - j]
+
+    # first step of the period: linear settling from 50% to 90%, and the fastest slope
+    edge = start + CLOCK_NS * 1e-9
+    inside = (time_s >= edge) & (time_s <= edge + CLOCK_NS * 0.5e-9)
+    t_step = time_s[inside]
+    v_step = output[inside]
+    low, high = level[1], level[2]
+    fraction = (v_step - low) / (high - low)
+    half = measure.rising_edges(t_step, fraction, 0.5)
+    ninety = measure.rising_edges(t_step, fraction, 0.9)
+    if half.size == 0 or ninety.size == 0:
+        raise BenchError("the generator's first step never settles to 90% within half a clock")
+    settle_ns = (ninety[0] - half[0]) / np.log(5) * 1e9
+    slew = np.max(np.abs(np.diff(v_step) / np.diff(t_step))) * 1e-9
+    weights["slew_v_per_ns"] = slew
+    weights["settle_ns"] = settle_ns
+    return weights, np.array(settled[:32])
+
+
+class Model:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vvp = os.path.join(folder, "stivra_model.vvp")
+        result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", self.vvp] + SOURCES, cwd=ROOT,
+                                capture_output=True, text=True)
+        if result.returncode != 0 or result.stderr.strip():
+            raise BenchError(f"the model did not compile: {result.stderr.strip()}")
+
+    def run(self, name, clock_ns, start_us, stop_us, params=None, amp=AMP_CODE, ofs=OFS_CODE, lines=None):
+        out = os.path.join(self.folder, f"{name}.txt")
+        arguments = ["vvp", "-n", self.vvp, f"+out={out}", f"+clock_ns={clock_ns}", f"+dt_ns={DT_NS}",
+                     f"+start_us={start_us}", f"+stop_us={stop_us}", f"+amp={amp}", f"+ofs={ofs}"]
+        arguments.append(f"+lines={lines}" if lines else f"+params={params}")
+        began = time.monotonic()
+        result = subprocess.run(arguments, cwd=self.folder, capture_output=True, text=True)
+        seconds = time.monotonic() - began
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode != 0 or "FATAL" in result.stdout or "model:" in result.stdout:
+            raise BenchError(f"model run {name} failed: {result.stdout.strip().splitlines()[-1:]}")
+        if lines:
+            return None, seconds
+        data = np.loadtxt(out)
+        if data.ndim != 2 or data.shape[1] != 2:
+            raise BenchError(f"{out} is not a record of time and current")
+        return (data[:, 0] * 1e-9, data[:, 1]), seconds
+
+
+def write_params(path, weights, feedback, lpf, driver):
+    rows = []
+    for side in ("on_p", "off_p", "on_n", "off_n"):
+        rows += [(f"weight_{side}{j}", weights[f"weight_{side}{j}"]) for j in range(8)]
+    rows.append(("characterised_code", AMP_CODE))
+    rows += [(f"feedback_f{code}", feedback[code]) for code in range(16)]
+    rows += [("slew_v_per_ns", weights["slew_v_per_ns"]), ("settle_ns", weights["settle_ns"])]
+    rows += [("lpf1_gain", lpf[0][0]), ("lpf1_pole_hz", lpf[0][1]),
+             ("lpf2_gain", lpf[1][0]), ("lpf2_pole_hz", lpf[1][1])]
+    for name in ("transfer", "gate_p", "gate_n"):
+        rows += [(f"{name}{i}", driver[name][i]) for i in range(ORDER + 1)]
+    rows += [(name, driver[name]) for name in ("loop_ns", "dac_zero_a", "dac_step_a",
+                                               "output_conductance", "output_capacitance")]
+    with open(path, "w") as handle:
+        for name, value in rows:
+            if not np.isfinite(value):
+                raise BenchError(f"model parameter {name} is not finite")
+            handle.write(f"{name} {value:.10g}\n")
+
+
+def spectrum(record, frequency, start, periods, count=33):
+    time_s, current = record
+    return measure.harmonics(time_s, current, frequency, start, periods, count, points_per_period=512)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stivra model bench")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="block runs and the parameter file only, for the model's long records")
+    args = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    blocks = Blocks(folder, header, netlist)
+    model = Model(folder)
+
+    # block simulations
+    lines = os.path.join(folder, "lines.txt")
+    model.run("lines", CLOCK_NS, 0, 70, lines=lines)
+    feedback, unit = blocks.feedback()
+    weights, settled = blocks.generator(lines)
+    lpf = blocks.lpf()
+    driver = blocks.core()
+    params = os.path.join(folder, "stivra_model.params")
+    write_params(params, weights, feedback, lpf, driver)
+
+    ideal = unit * 0.9 / feedback[AMP_CODE] * 64
+    print(f"generator_peak_mv = {1e3 * np.max(settled):.4f}")
+    print(f"generator_gain_error_pct = {100 * (np.max(settled) / ideal - 1):.4f}")
+    print(f"settle_ns = {weights['settle_ns']:.3f}")
+    print(f"slew_v_per_us = {1e3 * weights['slew_v_per_ns']:.4f}")
+    print(f"lpf1_pole_khz = {lpf[0][1] * 1e-3:.3f}")
+    print(f"lpf2_pole_khz = {lpf[1][1] * 1e-3:.3f}")
+    print(f"loop_ns = {driver['loop_ns']:.3f}")
+    print(f"dac_step_ua = {driver['dac_step_a'] * 1e6:.5f}")
+    if args.blocks_only:
+        return 0
+
+    # model at 50 kHz: the transistors' window, then eight periods for THD
+    start = whole.READING
+    record, model_s = model.run("model_50k", CLOCK_NS, start * 1e6 - 1, start * 1e6 + 8 * 20 + 1, params)
+    model_amplitudes = spectrum(record, whole.F0, start, 1)
+    model_sfdr = measure.sfdr_db(model_amplitudes)
+    thd = measure.thd_pct(spectrum(record, whole.F0, start, 8))
+
+    # model at 10 kHz, CLK at 320 kHz, at the AMP code nearest 50 uA there, as a user would set
+    # it: the filters take 15% less at 10 kHz than at 50 kHz
+    clock_10k = CLOCK_NS * 5
+    record_10k, _ = model.run("model_10k_probe", clock_10k, 249, 250 + 100 + 1, params)
+    probe_10k = spectrum(record_10k, 10e3, 250e-6, 1)[1] * 1e6
+    amp_10k = min(max(int(round(trim.amplitude_needed(AMP_CODE, probe_10k))), 0), trim.AMP_CODES - 1)
+    record_10k, _ = model.run("model_10k", clock_10k, 249, 250 + 8 * 100 + 1, params, amp=amp_10k)
+    at_10k = spectrum(record_10k, 10e3, 250e-6, 8)
+    sfdr_10k = measure.sfdr_db(at_10k)
+
+    # transistors at the same corner and codes
+    bench = whole.Bench()
+    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+    began = time.monotonic()
+    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, saves)
+    transistor_s = time.monotonic() - began
+    circuit = bench.window(wave, start)
+    transistor_amplitudes = measure.harmonics(wave["time"], wave["i(vmp)"], whole.F0, start, 1, 9)
+
+    print(f"sfdr_model_db = {model_sfdr:.3f}")
+    print(f"sfdr_transistor_db = {circuit['sfdr_db']:.3f}")
+    print(f"sfdr_delta_db = {abs(model_sfdr - circuit['sfdr_db']):.3f}")
+    print(f"amp_model_ua = {model_amplitudes[1] * 1e6:.4f}")
+    print(f"amp_transistor_ua = {circuit['amp_ua']:.4f}")
+    print(f"dc_model_ua = {abs(model_amplitudes[0]) * 1e6:.4f}")
+    print(f"dc_transistor_ua = {abs(circuit['dc_ua']):.4f}")
+    for harmonic in (3, 5, 7, 9):
+        for name, amplitudes in (("model", model_amplitudes), ("transistor", transistor_amplitudes)):
+            print(f"hd{harmonic}_{name}_dbc = {-20 * np.log10(amplitudes[harmonic] / amplitudes[1]):.2f}")
+    print(f"amp_code_10k = {amp_10k}")
+    print(f"amp_10k_ua = {at_10k[1] * 1e6:.4f}")
+    print(f"sfdr_10k_db = {sfdr_10k:.3f}")
+    print(f"thd_2_33_pct = {thd:.5f}")
+    span_us = start * 1e6 + 8 * 20 + 1
+    print(f"model_run_s = {model_s:.2f}")
+    print(f"transistor_run_s = {transistor_s:.1f}")
+    print(f"model_speedup = {(transistor_s / (start * 1e6 + 20)) / (model_s / span_us):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, whole.BenchError, measure.MeasurementError, trim.TrimError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

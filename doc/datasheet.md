@@ -1,0 +1,167 @@
+# Stivra datasheet
+
+Stivra is a hard macro on SKY130, built with 1.8 V devices only, that drives a 50 kHz differential sine current of 50 uA peak into a pair of skin electrodes. It is meant for a wearable bioimpedance chip, where a chopper demodulator follows the electrodes. Odd harmonics of the drive fold to DC in that demodulator and DC current left in tissue is a safety fault, so the macro is built for linearity and low offset. Offset and amplitude are trimmed in production at 27 C and 1.8 V, and the trim procedure comes with the macro.
+
+The output frequency is exactly CLK/32. A 32-phase sequencer steps two sine-weighted arrays of 64 MIM units into a fully differential switched-capacitor integrator, which gives a 32-step staircase. Two first-order active-RC sections at 125 kHz take out most of the images at 31 and 33 times the output frequency. A closed-loop driver turns the filtered voltage into current through a 5 kOhm sense resistor, and a differential-difference amplifier holds the mean of the two outputs at VREF. A 5-bit current DAC in the driver trims the offset, and four binary capacitors trim the integrator's feedback capacitor.
+
+```
+CLK ─► seq (SV) ─ act/idle[P,N][7:0], rst, pd ─► scgen ─► lpf1 ─► lpf2 ─► core ─► OUTP/OUTN
+EN ───┘      ▲ clk_lost                            │                       │  reference, driver,
+VREF ─► bias (beta multiplier, start-up) ──────────┴── bias lines ─────────┘  R_S, trim DAC, CM loop
+AMP[3:0] ─► scgen C_F trim                         OFS[4:0] ─► core trim DAC
+```
+
+When EN rises the bias starts, the sequencer holds the generator in reset for 32 clocks and then runs. When EN falls the sequencer finishes the current period, so that every burst carries whole periods, drives the filter tail out for 32 clocks and powers the macro down. A clock monitor powers the macro down when no CLK edge has come for about 5 us.
+
+## Pins
+
+The ports are those of the top subcircuit `stivra` in `spice/stivra.spice`, in this order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground, also the substrate tie |
+| CLK | input | CMOS clock at 32 times the output frequency (1.6 MHz for 50 kHz) |
+| EN | input | CMOS, asynchronous, high runs the macro |
+| VREF | input | 0.9 V: array reference, output common mode and the driver's reference current |
+| OFS0 to OFS4 | input | CMOS, static offset code in offset binary (OFS0 is the LSB) |
+| AMP0 to AMP3 | input | CMOS, static feedback capacitor code (AMP0 is the LSB) |
+| OUTP, OUTN | output | differential current, common mode at VREF |
+
+The offset DAC moves the load current by 0.256 uA a code, from -3.97 uA at code 0 to +3.97 uA at code 31. The amplitude code sets the feedback capacitor to C_F0 (0.8 + 0.4 code/15), so code 0 gives the largest amplitude and code 15 the smallest.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| CLK frequency, 32 times the output frequency | | 1.6 | | MHz |
+| VREF | | 0.9 | | V |
+| Load on each side, to the body node | | 200 Ohm in series with 1 kOhm parallel 10 nF | | |
+
+The trim is set at 27 C and 1.8 V and then held over supply and temperature. Every figure below holds for the load above on each side, with the two loads meeting at a floating body node.
+
+## Electrical characteristics
+
+Every row of the three sign-off configurations is listed with its limit from the specification, its value at the typical corner (tt, 1.8 V, 27 C) and the least and greatest value over the corners and mismatch samples. The corners are tt, ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low), and each mismatch row runs six fixed seeds at each of them. Where a bench prints several values at tt (both outputs, or several loops), Typ is the one nearest its limit.
+
+The Source column names the bench and what it simulated. "schematic, core extracted" means the drawn core's extracted netlist with every other block as its schematic, which is how the whole-circuit benches run. "extracted" means that every block the bench holds was extracted. The Status column is the verdict of `signoff run` for the row, without its words "on the schematic", because the Source column says what ran.
+
+The figures in the hand-written text come from the clean-clone CI run of 2026-12-23 (commit 5cf452b) where they say so, and the generated tables name their own run. The model's rows (model against transistors, and the stretch rows at 10 kHz and over harmonics 2 to 33) and the stock flow's rows (routing violations and slack of the sequencer) stand in the table as not measured until their benches run, and the generator fills them from the run's tables. The output noise figures are an estimate from the noise bench's `.noise` analysis, because ngspice has no periodic noise analysis for a clocked circuit, and they have no row.
+
+<!-- generated by tools/datasheet.py: begin -->
+
+The tables below were generated by `tools/datasheet.py` at commit a77aaf7 from the tables of `signoff run signoff/stivra.toml`, `signoff run signoff/stivra_core.toml`, `signoff run signoff/stivra_crossings.toml`, whose report is dated 2026-12-23 05:37 UTC. The script rewrites them, so changes go into the text around them.
+
+### Whole circuit
+
+| Parameter | Condition | Spec min | Spec max | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output period in clock cycles, whole circuit at typical | tt | 31.99 | 32.01 | 32 | 32 | 32 | clocks | main, schematic, core extracted | met |
+| Output period in clock cycles, whole circuit | tt, ss_cold, ff_hot | 31.99 | 32.01 | 32 | 32 | 32 | clocks | main, schematic, core extracted | met |
+| Current out of either output with EN low | tt, ss_cold, ff_hot |  | 10 | 0.5288 | 2.36 | 2.36 | nA | off, schematic, core extracted | met |
+| SFDR over harmonics 2 to 9 at 50 kHz, extracted driver | tt, ss_cold, ff_hot | 50 |  | 61.37 | 63.75 | 64.66 | dB | main, schematic, core extracted | met |
+| DC output current after trim | tt, ss_cold, ff_hot |  | 0.5 | 0.115 | 0.1289 | 0.1465 | uA | main, schematic, core extracted | met |
+| Amplitude after trim, at 27 C and 1.8 V | tt, ss_cold, ff_hot | 49 | 51 | 49.48 | 50.49 | 50.49 | uA | main, schematic, core extracted | met |
+| Amplitude after trim, at the corner | tt, ss_cold, ff_hot | 46 | 54 | 48.29 | 50.49 | 51.18 | uA | main, schematic, core extracted | met |
+| DC output current after trim, every mismatch sample | tt, ss_cold, ff_hot, 6 samples each |  | 0.5 | 0.0196 |  | 0.1826 | uA | main, schematic, core extracted | met |
+| Amplitude after trim at 27 C and 1.8 V, every mismatch sample | tt, ss_cold, ff_hot, 6 samples each | 49 | 51 | 49.31 |  | 50.46 | uA | main, schematic, core extracted | met |
+| Amplitude after trim at the corner, every mismatch sample | tt, ss_cold, ff_hot, 6 samples each | 46 | 54 | 48.1 |  | 51.37 | uA | main, schematic, core extracted | met |
+| Output impedance of each side at 50 kHz, extracted with its capacitance, no pads | tt, ss_cold, ff_hot | 1 |  | 1.282 | 1.687 | 1.687 | MOhm | zout, extracted | met |
+| Enable to amplitude within 2% | tt, ss_cold, ff_hot |  | 100 | 42.5 | 42.5 | 46.88 | us | main, schematic, core extracted | met |
+| Supply current, enabled and running | tt |  | 850 | 655.8 | 655.8 | 655.8 | uA | main, schematic, core extracted | met |
+| Phase margin of the generator's OTA and its common-mode loop | tt, ss_cold, ff_hot | 45 |  | 59.98 | 60.15 | 82.82 | deg | stability, schematic, core extracted | met |
+| Phase margin of both filter sections, differential and common mode | tt, ss_cold, ff_hot | 45 |  | 63.13 | 66.55 | 80.88 | deg | stability, schematic, core extracted | met |
+| Phase margin of the driver loops and the reference branch | tt, ss_cold, ff_hot | 45 |  | 60.75 | 60.78 | 77.46 | deg | stability, schematic, core extracted | met |
+| Phase margin of the output common-mode loop, at each body connection | tt, ss_cold, ff_hot | 45 |  | 65.89 | 67.15 | 90.37 | deg | stability, schematic, core extracted | met |
+| Supply or enable to bias current within 2%, slow and fast ramps | tt, ss_cold, ff_hot |  | 10 | 0 | 0.2037 | 0.2365 | us | startup, schematic | met |
+| Model against transistors, SFDR at 50 kHz | every corner |  | 3 |  |  |  | dB | model | not measured |
+| SFDR over harmonics 2 to 9 at 10 kHz, from the model (stretch) | every corner | 50 |  |  |  |  | dB | model | not measured (stretch) |
+| THD over harmonics 2 to 33 at 50 kHz, from the model (stretch) | every corner |  | 0.1 |  |  |  | % | model | not measured (stretch) |
+| Self-checking bench of the sequencer against the model | tt |  | 0 | 0 | 0 | 0 | failures | seqbench, RTL in Icarus | met |
+| Outputs unknown after reset, in Icarus | tt |  | 0 | 0 | 0 | 0 | outputs | seqbench, RTL in Icarus | met |
+| Routing violations of the sequencer in the kit's stock flow | tt |  | 0 |  |  |  | violations | flow, RTL in the stock flow | not measured |
+| Worst setup and hold slack at slow and fast with a 5% derate | tt | 0 |  |  |  |  | ns | flow, RTL in the stock flow | not measured |
+| CLK_LOST rises this long after the last CLK edge | tt, ss_cold, ff_hot | 3 | 8 | 3.757 | 5.345 | 7.355 | us | clkmon, schematic | met |
+| Supply at which the power-on reset lets go on a 1 ms ramp with CLK running | tt, ss_cold, ff_hot | 1 | 1.55 | 1.053 | 1.206 | 1.339 | V | clkmon, schematic | met |
+| Net charge of a whole burst over its length, from enable to power-down after the drain | tt, ss_cold, ff_hot |  | 0.5 | 0.124 | 0.1396 | 0.1588 | uA | main, schematic, core extracted | met |
+| Settled bias current into the core's bias input after each start-up case | tt, ss_cold, ff_hot | 5 | 20 | 6.991 | 9.857 | 14.39 | uA | startup, schematic | met |
+| Correction range of the common-mode loop less twice the part in use, per sink | tt, ss_cold, ff_hot, 6 samples each | 0 |  | 3.879 |  | 6.825 | uA | cmloop, extracted | met |
+
+### Drawn core alone
+
+| Parameter | Condition | Spec min | Spec max | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output impedance of each side at 50 kHz, the extracted core with its capacitance and the bench load, body floating, without pads | tt, ss_cold, ff_hot | 1 |  | 1.282 | 1.687 | 1.687 | MOhm | zout, extracted | met |
+
+### Crossings of the specification's ranges
+
+| Parameter | Condition | Spec min | Spec max | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| AMP code that the first amplitude reading asks for at 27 C and 1.8 V, before clipping | fast_rc_high, slow_rc_low, typical_r_high_c_low, typical_r_low_c_high | -0.5 | 15.5 | -0.782 |  | 15.61 | code | main_short, schematic, core extracted | missed |
+| Amplitude after trim at 27 C and 1.8 V | fast_rc_high, slow_rc_low, typical_r_high_c_low, typical_r_low_c_high | 49 | 51 | 48.68 |  | 50.79 | uA | main_short, schematic, core extracted | missed |
+| Worse SFDR over harmonics 2 to 9 at OFS 0 and 31, output device at its gate-drive limit | ss_cold, slow_hot | 50 |  | 58.92 |  | 61.15 | dB | main_ofs, schematic, core extracted | met |
+
+### Output noise (estimate)
+
+This run has no noise bench, so no noise figure is given.
+
+<!-- generated by tools/datasheet.py: end -->
+
+### Output current and spectrum
+
+![Output current over one period and its spectrum](plots/output_current.png)
+
+The plot shows the current out of OUTP over the reading window of the main bench's nominal run at tt (the period that starts 150 us plus one period after EN), and the harmonics of that period relative to the fundamental. It comes from the whole circuit with the extracted core, in the `signoff run signoff/stivra.toml` that the tables above were generated from, and the bench's reading of that window is the Typ of the SFDR row. The spectrum is taken from one period, so it holds the harmonics only.
+
+### Output impedance against frequency
+
+![Output impedance of one side against frequency](plots/output_impedance.png)
+
+The plot shows the output impedance of OUTP at rest (OFS 15, no DC load current) from 1 kHz to 10 MHz, with the bench load in place, the body floating and 200 fF on the output for the route to the macro edge. It is half the core's differential impedance, as in the sign-off zout bench. The solid line is the extracted core (`signoff sim benches/datasheet.toml zout_sweep --corner tt --out build/signoff/datasheet-zout_sweep`, 2026-12-23) and the dashed line the core's schematic (`signoff sim benches/design.toml zout_sweep --corner tt --out build/signoff/datasheet-zout_sweep-schematic`, same day). At 50 kHz the extracted core reads 1.90 MOhm and the schematic 2.23 MOhm. The impedance falls as 1/f above about 10 kHz, because the output capacitance sets it there, and it crosses 1 MOhm just below 100 kHz. The sign-off row takes the worst of ten load and code cases, which is lower than this curve at 50 kHz.
+
+## Trim
+
+The tester trims every part at 27 C and 1.8 V with the bench load in place. It reads the DC output current at OFS codes 8 and 23 and the amplitude at AMP code 7, turns them into codes with `python3 -m stivra.trim`, reads the amplitude back at the chosen AMP code and gives that reading too. The procedure keeps the code or moves it one step where the neighbouring code is predicted nearer 50 uA. It refuses a reading pair whose DAC step is far from 0.256 uA (a swapped or garbled reading), an offset beyond the DAC, and a part where no AMP code is predicted within 2% of 50 uA.
+
+For example, the main bench at tt in the clean-clone CI run (whole circuit, extracted core) read -1.9395 uA at OFS 8, 1.9399 uA at OFS 23 and 49.2374 uA at AMP 7:
+
+```
+$ PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9395 --offset 23:1.9399 --amplitude 7:49.2374
+ofs = 15
+amp = 6
+amp_code_needed = 6.436
+amp_predicted_ua = 50.605
+read back the amplitude at code 6 and give it as a second --amplitude
+```
+
+The same run read 50.4921 uA at AMP 6, and with that reading given as a second `--amplitude 6:50.4921` the procedure keeps OFS 15 and AMP 6 (predicted 50.492 uA). The trimmed part then read 0.129 uA of DC and 50.49 uA of amplitude at tt.
+
+The amplitude and DC current against every pair of codes will come from the model's full-linearity sweep (`build/model/linearity.csv`), which `tools/plots.py linearity` draws as `doc/plots/trim_codes.png`. The model is not built yet, so that plot is not made and no figure of it is given here.
+
+## Application notes
+
+**Body node.** The body, the node where the two electrode loads meet, must float or be AC-coupled. The common-mode loop holds the mean of OUTP and OUTN at VREF, and a body tied to a fixed voltage takes the loop's correction current as DC through the tissue. In the clean-clone CI run of 2026-12-23 (main bench, whole circuit, extracted core) a body tied to VREF took 2.42 uA at tt (1.88 uA at ss_cold and 2.99 uA at ff_hot), and a body tied to VSS took 107 uA at tt, which pulls the outputs out of their range. Both are far above the 0.5 uA allowed for DC after trim.
+
+**VREF.** Inside the core VREF drives only gates: the reference amplifier's input, which sets the driver's reference current, and the reference inputs of the common-mode DDA. The generator, however, switches its MIM arrays between VSS and VREF in every clock step, so VREF carries the arrays' switching charge, and it is also the common-mode reference of the generator and of the first filter. Every bench drives VREF from an ideal 0.9 V source through 1 kOhm, and the figures above hold for that source. No run has tried a higher source impedance, so no higher value is given as safe.
+
+**Clock.** The output frequency follows CLK exactly (the function rows read 32.000 clocks a period at every corner in the clean-clone CI run). The clock monitor's timeout (3.76 to 7.36 us over the corners in the clean-clone CI run of 2026-12-23, schematic) is far longer than the longest gap between edges of a working 1.6 MHz clock (0.375 us at 60% duty), so a slower clock for a lower output frequency would need a longer timeout.
+
+**Supply current.** The supply current is 656 uA at tt, 515 uA at ss_cold and 872 uA at ff_hot in the clean-clone CI run of 2026-12-23 (main bench, extracted core). The specification sets the 850 uA limit at typical only. The current grows most with the resistor corner, because the beta multiplier's current goes as 1/R^2.
+
+## Layout
+
+The core (driver, sense resistors, trim DAC and common-mode loop) is drawn, and it measures 268.7 um by 378.4 um (101,650 um2 as `signoff run signoff/stivra_core.toml` gives it on 2026-12-23). Its ports are labelled on metal in the top cell: VDD, VSS, VREF, IB, PD, INP, INN, VCMD, OFS0 to OFS4, OUTP and OUTN. The substrate is tied to VSS only. The bias, the generator, the filters and the sequencer are not drawn yet, so the macro as a whole has no size or pin placement yet. The floorplan and the matching are described in the core layout document.
+
+![Drawn core](stivra_core_layout.png)
+
+## Not measured or not met
+
+- The model's rows (model against transistors at 50 kHz, SFDR at 10 kHz, THD over harmonics 2 to 33) have no figure, because the real-number model is not built yet.
+- The routing and slack of the sequencer in the stock flow have no figure, because the flow bench has not run yet.
+- Output noise has no figure where the run has no noise bench. Where it has one, the figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+- The amplitude trim is out of reach at two passive crossings, fast transistors with the passives high and slow transistors with the passives low, where the needed AMP code is -0.78 and 15.61 against the window of -0.5 to 15.5 in the clean-clone CI run (schematic, core extracted). These two rows are unmet and stand as such in the crossings table.
+- The macro's own area and pin placement are not given, because only the core is drawn.
+- No source impedance of VREF other than 1 kOhm has been run.
+- The output impedance against frequency is shown at tt only.
