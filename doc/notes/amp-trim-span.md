@@ -17,6 +17,8 @@ The filters and the generator cannot close the remaining 1.3%: the passives alon
 
 ## Attempts
 
+Each attempt has its own record under doc/attempts (amp-trim-span-1.md to -3.md), which the crossing rows name as out of reach.
+
 | Attempt | Change | Needed code, fast transistors and passives high | Needed code, slow transistors and passives low | Run |
 |---|---|---|---|---|
 | 1 | first whole circuit, generator loop gain 35 to 40 dB | -0.71 | 15.86 | main bench at the crossings, schematic, at review |

@@ -1,0 +1,57 @@
+# Real-number model
+
+The model in `model/stivra_model.sv` follows the analog chain from the sequencer's lines to the load current, one equation a block, and steps every 2.5 ns. The sequencer RTL (`rtl/stivra_seq.sv`) drives it in `model/stivra_model_tb.sv`, so the model has no sequence of its own. Every parameter comes from short block simulations that the `model` bench runs at its corner through the sign-off netlist, with the extracted core and the other blocks as schematics. The bench writes them to `stivra_model.params` in its run folder, and the testbench refuses a file with a missing, renamed, extra or non-numeric entry.
+
+## Equations
+
+| Block | Equation in the model | Parameters | Block run |
+|---|---|---|---|
+| Arrays | A segment's active switch closing adds its on-weight to the integrator's target, and its idle switch closing takes away its off-weight. rst sets the target to zero. | 32 weights (8 segments, 2 sides, on and off), in volts at AMP 7 | `generator.sp`: bias, generator and both filter sections, driven by the RTL's own lines for two periods; the weights are the settled steps of the second period |
+| Feedback capacitor | Every weight scales by C_F(7) / C_F(code). | C_F at each of the 16 codes | `feedback.sp`: AC current into the summing node of one array half at each code |
+| Integrator | The output moves toward the target with time constant settle_ns, at most slew_v_per_ns. | settle_ns, slew_v_per_ns | `generator.sp`: 50% to 90% of the first step of the period, and its fastest slope |
+| Filter sections | Each is G / (1 + s / (2 pi f_p)). | lpf1_gain, lpf1_pole_hz, lpf2_gain, lpf2_pole_hz | `lpf.sp`: AC of both sections in the chain, loaded by the core, fitted at 50 kHz |
+| Driver | i = F(v - loop_ns d(g_P(v) - g_N(v))/dt) + dac_zero + dac_step OFS, with v lpf2's differential output | F, g_P and g_N as 7th-order polynomials over +/-0.3 V, loop_ns, dac_zero_a, dac_step_a | `core_dc.sp`: DC sweep of the core (load current and both output gate voltages), the load current at all 32 OFS codes, and the AC ratio of input error to gate drive at 150 kHz |
+| Output | The load current is the driver's less the output admittance times the side's voltage on the bench load (200 Ohm, then 1 kOhm parallel 10 nF). | output_conductance, output_capacitance | `core_dc.sp`: AC at 50 kHz with the bench load's own admittance taken out |
+
+The generator's weights are measured rather than computed from the capacitors, because the settled steps differ from the unit count by up to 0.3 mV in a way that depends on the direction of the step (the falling half of each side lands higher). Those differences set the generator's own HD3 at about -64 dBc against -66.5 dBc for the ideal table, so a model with ideal weights misses a part of the main harmonic. The driver term with loop_ns is the other part: the DC transfer alone gives the driver's HD3 as -79 dBc, and the loop's lag at speed takes it to about -70 dBc (`doc/notes/model-driver-dynamic-hd3.md`).
+
+## The model bench
+
+The `model` bench in `signoff/stivra.toml` runs the block simulations, then the model and its own whole-circuit transistor transient at OFS 15 and AMP 7, and compares them over the same period from 55 us. It prints the model's and the transistors' SFDR, amplitude, DC and harmonics 3 to 9, and its rows are:
+
+| Row | Figure | Limit |
+|---|---|---|
+| model_agreement | sfdr_delta_db, model against transistors at 50 kHz | at most 3 dB |
+| sfdr_10k (stretch) | sfdr_10k_db, CLK at 320 kHz, 8 periods from 250 us | at least 50 dB |
+| thd_50k (stretch) | thd_2_33_pct, 8 periods from 55 us | at most 0.1% |
+| model_sfdr_50k (project) | sfdr_model_db, the model's own SFDR at 50 kHz | at least 50 dB |
+
+At 10 kHz the filters take 15% less amplitude than at 50 kHz, so the bench first reads the model at AMP 7 and then runs the 10 kHz record at the AMP code nearest 50 uA, as a user would set it (code 13 at tt).
+
+Runs of the bench alone (`signoff sim signoff/stivra.toml model --corner C --samples 0`, 2026-12-23, commit 8f05a24 but for the 10 kHz trim):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SFDR, model (dB) | 64.59 | 64.99 | 62.51 |
+| SFDR, transistors (dB) | 63.97 | 64.34 | 63.07 |
+| Model against transistors (dB) | 0.62 | 0.66 | 0.56 |
+| Amplitude, model / transistors (uA) | 49.24 / 49.24 | 41.44 / 41.52 | 58.56 / 58.61 |
+| DC, model / transistors (uA) | 0.129 / 0.129 | 0.115 / 0.116 | 0.146 / 0.147 |
+| THD 2 to 33, model (%) | 0.073 | 0.064 | 0.100 |
+| Model run of 216 us (s) | 2.4 | 2.3 | 2.0 |
+| Transistor run of 75 us (s) | 149 | 161 | 159 |
+
+The model runs about 200 times faster than the transistors for the same simulated time. HD3 leads in both, within 0.7 dB. The model's HD5 and HD9 read 5 to 12 dB lower than the transistors', because it leaves out the driver's higher-order dynamic terms, but they stay below HD3.
+
+## Long records
+
+`make model-records` runs the block simulations at the three corners (`model_blocks` in `benches/datasheet.toml`) and then `tools/model_records.py`, which records in `doc/model-records.md`:
+- amplitude, DC and SFDR at all 512 pairs of AMP and OFS codes (the tt table is `build/model/linearity.csv`, which `tools/plots.py linearity` draws),
+- spectra over 64 periods, with the hold's images at harmonics 31 and 33,
+- the production trim over 200 fixed-seed draws of the model's mismatch at tt.
+
+The mismatch draw scales each segment's weights by the kit's MIM unit mismatch, R_S and each filter section's gain by the kit's res_high_po mismatch, and shifts the DC by the whole circuit's untrimmed offset sigma from `make offset-sweep`. It does not draw the driver's nonlinearity or the DAC's steps.
+
+## What the model leaves out
+
+The model has no supply or temperature of its own: its parameters are those of the corner they were measured at. It has no noise, no clock monitor or power-on reset (the testbench pulses clk_lost once), no start-up of the bias, and no common-mode loop, so it says nothing about enable time, the disabled current or a tied body. Its generator weights are measured at 1.6 MHz and reused at 320 kHz.
