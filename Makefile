@@ -93,7 +93,7 @@ RUNS ?= $(BUILD)/signoff
 
 datasheet:
 	$(PYTHON) tools/datasheet.py $(RUNS)
-	$(PYTHON) tools/plots.py waveform zout --runs $(RUNS)
+	$(PYTHON) tools/plots.py waveform zout linearity --runs $(RUNS)
 
 # output impedance from 1 kHz to 10 MHz at tt, extracted core and schematic core
 zout-sweep:

@@ -209,8 +209,8 @@ def generator_figures(wave, step0):
 
 class Model:
     def __init__(self, folder):
-        self.folder = folder
-        self.vvp = os.path.join(folder, "stivra_model.vvp")
+        self.folder = os.path.abspath(folder)
+        self.vvp = os.path.join(self.folder, "stivra_model.vvp")
         result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", self.vvp] + SOURCES, cwd=ROOT,
                                 capture_output=True, text=True)
         if result.returncode != 0 or result.stderr.strip():
@@ -220,7 +220,7 @@ class Model:
         out = os.path.join(self.folder, f"{name}.txt")
         arguments = ["vvp", "-n", self.vvp, f"+out={out}", f"+clock_ns={clock_ns}", f"+dt_ns={DT_NS}",
                      f"+start_us={start_us}", f"+stop_us={stop_us}", f"+amp={amp}", f"+ofs={ofs}"]
-        arguments.append(f"+lines={lines}" if lines else f"+params={params}")
+        arguments.append(f"+lines={os.path.abspath(lines)}" if lines else f"+params={os.path.abspath(params)}")
         began = time.monotonic()
         result = subprocess.run(arguments, cwd=self.folder, capture_output=True, text=True)
         seconds = time.monotonic() - began

@@ -242,8 +242,8 @@ def main(argv=None):
               f"({100 * LPF_SIGMA:.3f}%) and the untrimmed DC ({OFFSET_SIGMA_A * 1e6:.2f} uA). The unit and resistor "
               "figures are the kit's mismatch coefficients; the DC is the whole-circuit offset sweep at tt. The trim "
               "procedure of python/stivra/trim.py reads each draw as the main bench does (OFS 8 and 23 at AMP 7, a "
-              f"read-back, and the trim point again where the code moves, here {moved} times). The procedure "
-              f"refused {refused} draws, which are read at their nearest end code.", "",
+              f"read-back, and the trim point again where the code moves, here {moved} times). It refused "
+              f"{refused} draws (a refused draw is read at its nearest end code).", "",
               "| Figure | Mean | Sigma | Worst | Limit | Draws outside |", "|---|---|---|---|---|---|",
               f"| DC after trim (uA) | {np.mean(dc):.4f} | {np.std(dc):.4f} | {np.max(dc):.4f} | at most 0.5 | {dc_miss} |",
               f"| Amplitude at the trim point (uA) | {np.mean(amplitude):.3f} | {np.std(amplitude):.3f} "

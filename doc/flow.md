@@ -59,7 +59,7 @@ check_setup is clean at both corners.
 
 ## Results
 
-From `signoff sim signoff/stivra.toml flow --out build/signoff/flow-run`, 2026-12-23, on the routed and extracted layout. The run took 1 min 42 s.
+From `signoff sim signoff/stivra.toml flow --out build/signoff/me-flow`, 2026-12-23, on the routed and extracted layout, after the testbench's clock-stop case moved its reset release off the clock edge. The run took about 2 minutes.
 
 | Figure | Value |
 |---|---|
@@ -71,7 +71,7 @@ From `signoff sim signoff/stivra.toml flow --out build/signoff/flow-run`, 2026-1
 | hold_slack_fast_ns | 0.2091 |
 | cell_count (without fill) | 282 |
 | area_um2 (cells without fill) | 2423.6 |
-| gate_failures | 186 |
+| gate_failures | 0 |
 | gate_unknown_outputs | 0 |
 
 The worst setup slack at both corners is the bound on clk_lost, and the worst clocked setup path (a falling-edge register to rst) has 185 ns.
@@ -85,7 +85,6 @@ The bench also runs the sequencer testbench (`benches/stivra_seq_tb.sv`) in Icar
 The cells come from the kit's models in `sky130_fd_sc_hd/verilog` (`primitives.v` and `sky130_fd_sc_hd.v`), compiled with `-g2012 -DFUNCTIONAL -DUNIT_DELAY=#1`.
 A unit delay on each cell keeps the clock tree and the reset buffers in their order, so no register sees a new value in the time step of its own edge.
 
-The run gives no unknown output but 186 failures, all after the clock-stop case.
-The testbench releases clk_lost in the time step of a rising edge, which RTL takes and the netlist misses behind its reset buffers, so the netlist stays one clock behind the model (`doc/notes/gate-level-reset-release.md`).
-The design is right either way, and the testbench must move that release off the edge.
-A copy with the release half a clock later gave 0 failures and 0 unknown outputs on the same netlist.
+The run gives 0 failures and 0 unknown outputs. The rows sequencer_gate_bench and sequencer_gate_reset hold the two figures at 0.
+Its first run gave 186 failures, all after the clock-stop case, because the testbench released clk_lost in the time step of a rising edge, which the RTL takes and the netlist misses behind its reset buffers (`doc/notes/gate-level-reset-release.md`).
+The testbench now releases it a quarter clock after the edge.
