@@ -145,7 +145,7 @@ PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9395 --offset 23:1.9399 -
 ofs = 15
 amp = 6
 amp_code_needed = 6.436
-amp_predicted_ua = 50.566
+amp_predicted_ua = 50.605
 read back the amplitude at code 6 and give it as a second --amplitude
 ```
 
@@ -158,9 +158,10 @@ main bench at tt in the clean-clone CI run (extracted core).
 
 ## Setting up and running
 
-The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT` and the sign-off command `signoff`, which the project uses as its sign-off and
-does not contain. On a fresh machine:
+The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT` and the
+sign-off command `signoff`, which the project uses as its sign-off and does not contain.
+Python needs numpy, pytest and matplotlib (`requirements.txt`). On a fresh machine:
 
 ```
 python3 -m pip install -r requirements.txt && make     # gm/ID tables, the compiled sequencer, the core's layout
@@ -179,8 +180,17 @@ filter transients and AC), `make offset` (block offsets over 30 samples), `make
 core-offset` (per-device offset sensitivity and 40 samples of the core alone, recorded
 in `doc/core-offset.md`), `make offset-sweep` (the whole circuit's untrimmed offset over
 50 samples at tt and ss_cold, recorded in `doc/offset-sweep.md`, about 40 minutes on six
-cores) and `make crossings` (every block bench at the crossings, about an hour on three
-cores, see `doc/crossings.md`).
+cores), `make crossings` (every block bench at the crossings, about an hour on three
+cores, see `doc/crossings.md`), `make res-noise` and `make scgen-zout` (the checks behind
+the noise estimate, recorded in `doc/res-noise.md` and `doc/scgen-zout.md`).
+
+The model's long records run with `make model-records` (block runs at three corners, then
+512 code pairs a corner, 64-period spectra and the trim over 200 mismatch draws, about
+15 minutes on three cores, recorded in `doc/model-records.md`). `make flow` takes the
+sequencer through the stock flow into `build/flow`. `make datasheet` regenerates the
+tables of `doc/datasheet.md` and its plots from a finished `signoff run` (give
+`RUNS=folder` for runs made elsewhere), and `make zout-sweep` makes the data of the
+output impedance plot.
 
 ## Layout of the repository
 
@@ -189,9 +199,11 @@ cores, see `doc/crossings.md`).
 | spice/ | one hand-written subcircuit a block, and the top netlist `stivra.spice` |
 | layout/ | the core's layout script, its extraction and the picture script |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | sign-off benches (decks and command benches), design testbenches and their configurations |
+| model/ | the real-number model of the analog chain and its testbench |
+| flow/ | the sequencer's stock-flow script, its config.mk, SDC and per-corner timing |
+| benches/ | sign-off benches (decks and command benches), the model's block decks, design testbenches and their configurations |
 | python/stivra/ | trim procedure and waveform measurements |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tools/ | the gm/ID table generator (`make gmid`) and the design-record writer |
+| tools/ | the gm/ID table generator (`make gmid`), the design-record writer, the model's long records and the datasheet generator |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, crossings, layout, offset records and notes on design failures |
+| doc/ | datasheet, design review, model, flow, noise, crossings, layout, offset records, attempt records and notes on design failures |

@@ -138,7 +138,9 @@ read back the amplitude at code 6 and give it as a second --amplitude
 
 The same run read 50.4921 uA at AMP 6, and with that reading given as a second `--amplitude 6:50.4921` the procedure keeps OFS 15 and AMP 6 (predicted 50.492 uA). The trimmed part then read 0.129 uA of DC and 50.49 uA of amplitude at tt.
 
-The amplitude and DC current against every pair of codes will come from the model's full-linearity sweep (`build/model/linearity.csv`), which `tools/plots.py linearity` draws as `doc/plots/trim_codes.png`. The model is not built yet, so that plot is not made and no figure of it is given here.
+![Amplitude and DC current against the trim codes](plots/trim_codes.png)
+
+The plot shows the amplitude and DC current at every pair of AMP and OFS codes at tt, from the real-number model with its parameters from the block runs on the extracted core (`make model-records`, 2026-12-23, recorded in the model records document). The amplitude runs from 60.71 uA at AMP 0 to 40.56 uA at AMP 15, and the DC from -4.01 uA at OFS 0 to +4.01 uA at OFS 31 in steps of 0.259 uA, with the lowest SFDR over all 512 pairs at 61.7 dB. Over 200 draws of the model's mismatch at tt the trim procedure left at most 0.130 uA of DC and an amplitude at the trim point of 50.08 uA on average (0.47 uA sigma, worst 49.32 uA), with no draw refused. Those figures come from the model, not from transistors.
 
 ## Application notes
 

@@ -80,4 +80,4 @@ The schematic carried estimated wire loads (Cw_*), among them 200 fF on each out
 
 ## Not done
 
-The main bench (SFDR, offset and amplitude) has not been run with the drawn core, and the common-mode loop misses its margin at ss_cold with it, as shown above. Antenna and density rules are not run by signoff for this block. The schematic keeps its own estimates of ad, as, pd and ps, and its finger counts, rather than those of the drawn geometry. The extracted netlist carries no wire resistance, because the block is extracted with capacitance only.
+Antenna and density rules are not run by signoff for this block. The schematic keeps its own estimates of ad, as, pd and ps, and its finger counts, rather than those of the drawn geometry. The extracted netlist carries no wire resistance, because the block is extracted with capacitance only.
