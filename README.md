@@ -34,15 +34,15 @@ other blocks as schematics.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-23 (commit 5cf452b). `signoff run signoff/stivra.toml` ended SIGNOFF OPEN with
-25 of 28 rows met and the three rows of the model and the flow pending,
+2026-12-23 (commit a5fa1df). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+32 rows met (three of them stretch rows) and its three planted faults caught,
 `signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
-with its two amplitude rows unmet and pending. The core is the extracted layout in
-every bench; the bias, generator, filters and buffers are schematics, and the sequencer
-is co-simulated in Icarus. The main bench trims each corner and each of six fixed-seed
-mismatch samples at 27 C and 1.8 V, then runs the corner with those codes. Samples give
-the range over the 18. No figure here comes from a model, because the model is not
-built yet.
+SIGNOFF OPEN with its two amplitude rows unmet, recorded as out of reach and listed in
+`signoff/pending`. The core is the extracted layout in every bench; the bias, generator,
+filters and buffers are schematics, and the sequencer is co-simulated in Icarus. The main
+bench trims each corner and each of six fixed-seed mismatch samples at 27 C and 1.8 V,
+then runs the corner with those codes. Samples give the range over the 18. The model's
+rows are marked as such; every other figure comes from transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples (18) |
 |---|---|---|---|---|---|
@@ -61,9 +61,12 @@ built yet.
 | Phase margin, driver and reference (stability_driver) | at least 45 deg | 60.8 | 61.6 | 60.8 | |
 | Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.2 | 67.2 | 65.9 | |
 | Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
-| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
-| Model agreement, SFDR at 10 kHz, THD 2 to 33 | | not built | | | |
-| Sequencer routing and slack in the stock flow | | not built | | | |
+| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.62 | 0.66 | 0.58 | |
+| SFDR at 10 kHz, model, stretch (sfdr_10k) | at least 50 dB | 61.7 | 56.5 | 61.3 | |
+| THD over harmonics 2 to 33, model, stretch (thd_50k) | at most 0.1% | 0.073 | 0.064 | 0.0995 | |
+| Sequencer testbench failures, unknown outputs after reset (sequencer_bench, sequencer_reset) | 0, 0 | 0, 0 | | | |
+| Routing violations of the sequencer, stock flow (sequencer_route) | 0 | 0 | | | |
+| Worst setup and hold slack at slow and fast, 5% derate (sequencer_slack) | at least 0 ns | 0.209 | | | |
 
 The output impedance of each side (output_impedance, zout_min_mohm) is read at 50 kHz
 with the bench load in place on both sides and the body floating. A test current
@@ -86,6 +89,9 @@ The project adds rows of its own:
 | Settled bias current after each start-up case (bias_current) | 5 to 20 uA | 9.86 | 6.99 | 14.39 |
 | Common-mode correction range less twice its use, per sink, over the samples (cm_correction_range) | at least 0 uA | 5.04 to 6.82 | 4.12 to 5.67 | 3.88 to 5.57 |
 | SFDR at OFS 0 and 31, crossing configuration (sfdr_ofs_ends) | at least 50 dB | | 61.2 | 58.9 at slow-hot |
+| Routed netlist on the sequencer testbench: failures, unknown outputs (sequencer_gate_bench, sequencer_gate_reset) | 0, 0 | 0, 0 | | |
+| SFDR at 50 kHz, model (model_sfdr_50k) | at least 50 dB | 64.6 | 65.0 | 62.5 |
+| Output current noise, 10 Hz to 1 kHz either side of 50 kHz, estimate, stretch (noise_band) | at most 35 nA | 3.35 | 2.79 | 4.04 |
 
 The drawn core alone (`signoff/stivra_core.toml`) has zero DRC errors in the kit's
 KLayout deck and in Magic, matches its schematic in LVS, reads 1.69, 1.28 and 1.35 MOhm
@@ -100,12 +106,12 @@ must float or be AC-coupled.
 
 Every crossing of the specification's ranges (slow and hot, fast and cold, passives
 against transistors) has been run with each block's shortest bench (`doc/crossings.md`).
-Two cases are out of reach and stand in `signoff/pending` after three recorded attempts:
-with fast transistors and the passives high the amplitude needs AMP code -0.78, so the
-trim procedure refuses the part (code 0 reads 48.68 uA), and with slow transistors and
-the passives low it needs 15.61 (code 15 reads 50.79 uA, within 2%). The passives alone
-span about 1.56 against the feedback capacitor's window of 1.542 between codes -0.5 and
-15.5 (`doc/notes/amp-trim-span.md`).
+Two cases are out of reach and stand in `signoff/pending` after three recorded attempts
+(`doc/attempts/`): with fast transistors and the passives high the amplitude needs AMP
+code -0.78, so the trim procedure refuses the part (code 0 reads 48.68 uA), and with slow
+transistors and the passives low it needs 15.61 (code 15 reads 50.79 uA, within 2%). The
+passives alone span about 1.56 against the feedback capacitor's window of 1.542 between
+codes -0.5 and 15.5 (`doc/notes/amp-trim-span.md`).
 
 The untrimmed offset of the whole circuit over 50 fixed-seed samples (`make
 offset-sweep`, schematic, 2026-12-23) is 0.50 uA sigma at tt and 0.49 uA at ss_cold,
@@ -113,10 +119,51 @@ with needed OFS codes from 10.0 to 20.0, so the DAC's +/-3.97 uA covers about 8 
 That sweep was not run at ff_hot; the core alone reads 0.29 uA sigma there (`make
 core-offset`).
 
-That CI run took 56 minutes on 8 cores, above the 30 minutes aimed at: `signoff/stivra.toml`
-took 36 minutes (its main bench holds the longest chains, which the settled-window checks
-lengthened by about a fifth), `signoff/stivra_crossings.toml` 17 minutes and
-`signoff/stivra_core.toml` 2 minutes. The three configurations run one after the other.
+That CI run took MEASURED on 8 cores, above the 30 minutes aimed at. The main bench holds
+the longest chains: each of its 21 whole-circuit chains simulates 280 to 580 us of the
+circuit at about 2.2 s of CPU a microsecond. The three configurations run one after the
+other.
+
+## Model
+
+`model/stivra_model.sv` is a real-number model of the analog chain, driven by the
+sequencer RTL in Icarus (`doc/model.md`). The `model` bench measures its parameters at
+each corner with short block runs through the sign-off netlist: the generator's step
+weights and settling from a run of the generator with both filter sections, the feedback
+capacitor at every AMP code, each filter section's gain and pole, and the driver's DC
+transfer, gate drive, loop lag, DAC and output admittance. The bench then runs the model
+and its own whole-circuit transistor transient at OFS 15 and AMP 7 and compares them. In
+the CI run the model's SFDR at 50 kHz was 64.6, 65.0 and 62.5 dB against the
+transistors' 64.0, 64.3 and 63.1 dB, with amplitudes within 0.2% and DC within 1 nA. The
+model covers 216 us in about 2 s, where the transistors take 143 to 174 s for 75 us: about
+220 to 280 times faster for the same simulated time. Its planted fault (the 4-unit part of
+the first segment left out of each array) drops the model's SFDR to 38.5, 40.4 and 36.6 dB
+at tt, ss_cold and ff_hot in the CI run, and row model_sfdr_50k catches it.
+
+`make model-records` runs the long records on the model (`doc/model-records.md`): all 512
+pairs of trim codes at three corners (lowest SFDR 57.7 dB, at AMP 0 and OFS 0, ss_cold),
+64-period spectra, and the trim over 200 draws of the model's mismatch at tt (DC after
+trim at most 0.130 uA, amplitude at the trim point from 49.32 uA, none refused).
+
+## Sequencer through the stock flow
+
+`flow/run.sh` (`make flow`) takes `rtl/stivra_seq.sv` through the OpenROAD flow scripts
+on sky130hd with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty, a 5%
+derate and the 1.6 MHz clock, then times the routed block at each corner alone
+(`doc/flow.md`). The `flow` bench runs it in CI: 282 cells, no routing violation, worst
+slack 0.209 ns (hold at fast), and the routed netlist passes the sequencer testbench in
+Icarus with the kit's cell models.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the output noise is an estimate
+(`doc/noise.md`): `.noise` on the bias, both filter sections and the extracted core with
+the bench load, plus the generator's sampled kT/C noise worked out by hand in the deck. In
+the CI run the load current noise at 50 kHz was 71.7, 60.0 and 86.0 pA/sqrt(Hz) at tt,
+ss_cold and ff_hot, and 3.35, 2.79 and 4.04 nA rms over 10 Hz to 1 kHz either side of
+50 kHz, about 80 dB below 50 uA peak. The eight 1 MOhm filter resistors make most of it.
+
+The datasheet (`doc/datasheet.md`) gives every figure with its source.
 
 ## Pins
 
