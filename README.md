@@ -35,7 +35,8 @@ other blocks as schematics.
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
 2026-12-23 (commit a5fa1df). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
-32 rows met (three of them stretch rows) and its three planted faults caught,
+31 of its rows met, its three stretch rows within their limits too, and its three planted
+faults caught,
 `signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
 SIGNOFF OPEN with its two amplitude rows unmet, recorded as out of reach and listed in
 `signoff/pending`. The core is the extracted layout in every bench; the bias, generator,
@@ -119,7 +120,7 @@ with needed OFS codes from 10.0 to 20.0, so the DAC's +/-3.97 uA covers about 8 
 That sweep was not run at ff_hot; the core alone reads 0.29 uA sigma there (`make
 core-offset`).
 
-That CI run took MEASURED on 8 cores, above the 30 minutes aimed at. The main bench holds
+That CI run took 58 minutes on 8 cores, above the 30 minutes aimed at. The main bench holds
 the longest chains: each of its 21 whole-circuit chains simulates 280 to 580 us of the
 circuit at about 2.2 s of CPU a microsecond. The three configurations run one after the
 other.
