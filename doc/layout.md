@@ -55,7 +55,7 @@ The body of every NMOS and of the resistor array is the substrate, which is tied
 
 ## Extraction for simulation
 
-Magic extracts each finger as a device of its own, which gives 1360 instances of the kit's models. In ngspice each instance carries its own copy of the binned models, and one extracted core took 34 s and 1.4 GB for an operating point, against 0.7 s and 120 MB for the schematic. `layout/stivra_core_extract.tcl` therefore extracts the GDS with Magic, with capacitance, and merges the parallel fingers of each device into one instance with `m` and `mult` (138 devices). Each instance keeps the drawn finger size, and `mult` scales its mismatch with the number of fingers, as the kit's model expects. On a single core at tt the operating point of the merged netlist agrees with the unmerged one to six digits (OUTP 0.936443 V, VCMD 1.27943 V, PG 0.813028 V). `signoff/stivra_core.toml` names it as the extracted netlist, and signoff checks that it matches the schematic and holds Magic's capacitance.
+Magic extracts each finger as a device of its own, which gives 1360 instances of the kit's models. In ngspice each instance carries its own copy of the binned models, and one extracted core took 34 s and 1.4 GB for an operating point, against 0.7 s and 120 MB for the schematic. `layout/stivra_core_extract.tcl` therefore extracts the GDS with Magic, with capacitance, and merges the parallel fingers of each device into one instance with `m` and `mult` (138 devices). Each instance keeps the drawn finger size, and `mult` scales its mismatch with the number of fingers, as the kit's model expects. On a single core at tt the operating point of the merged netlist agrees with the unmerged one to six digits (OUTP 0.936443 V, VCMD 1.27943 V, PG 0.813028 V). The same script sorts the wire capacitors and numbers them again, because Magic writes them in a different order at each extraction (see the note on the extraction order). `signoff/stivra_core.toml` names it as the extracted netlist, and signoff checks that it matches the schematic and holds Magic's capacitance.
 
 ## Results
 
