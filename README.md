@@ -34,7 +34,7 @@ other blocks as schematics.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-23 (commit a5fa1df). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+2026-12-23 (commit 4340905). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
 31 of its rows met, its three stretch rows within their limits too, and its three planted
 faults caught,
 `signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
@@ -120,7 +120,7 @@ with needed OFS codes from 10.0 to 20.0, so the DAC's +/-3.97 uA covers about 8 
 That sweep was not run at ff_hot; the core alone reads 0.29 uA sigma there (`make
 core-offset`).
 
-That CI run took 58 minutes on 8 cores, above the 30 minutes aimed at. The main bench holds
+That CI run took 53 minutes on 8 cores, above the 30 minutes aimed at. The main bench holds
 the longest chains: each of its 21 whole-circuit chains simulates 280 to 580 us of the
 circuit at about 2.2 s of CPU a microsecond. The three configurations run one after the
 other.
@@ -136,8 +136,8 @@ transfer, gate drive, loop lag, DAC and output admittance. The bench then runs t
 and its own whole-circuit transistor transient at OFS 15 and AMP 7 and compares them. In
 the CI run the model's SFDR at 50 kHz was 64.6, 65.0 and 62.5 dB against the
 transistors' 64.0, 64.3 and 63.1 dB, with amplitudes within 0.2% and DC within 1 nA. The
-model covers 216 us in about 2 s, where the transistors take 143 to 174 s for 75 us: about
-220 to 280 times faster for the same simulated time. Its planted fault (the 4-unit part of
+model covers 216 us in about 2 s, where the transistors take 129 to 139 s for 75 us: about
+200 times faster (196 to 212) for the same simulated time. Its planted fault (the 4-unit part of
 the first segment left out of each array) drops the model's SFDR to 38.5, 40.4 and 36.6 dB
 at tt, ss_cold and ff_hot in the CI run, and row model_sfdr_50k catches it.
 

@@ -28,7 +28,7 @@ The `model` bench in `signoff/stivra.toml` runs the block simulations, then the 
 
 At 10 kHz the filters take 15% less amplitude than at 50 kHz, so the bench first reads the model at AMP 7 and then runs the 10 kHz record at the AMP code nearest 50 uA, as a user would set it (code 13 at tt).
 
-Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-23, commit a5fa1df):
+Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-23, commit 4340905):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -40,10 +40,10 @@ Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-23
 | THD 2 to 33, model (%) | 0.073 | 0.064 | 0.0995 |
 | AMP code at 10 kHz, amplitude there (uA) | 13, 49.81 | 9, 49.98 | 15, 53.36 |
 | SFDR at 10 kHz, model (dB) | 61.72 | 56.53 | 61.30 |
-| Model run of 216 us (s) | 2.1 | 1.8 | 1.9 |
-| Transistor run of 75 us (s) | 160 | 174 | 143 |
+| Model run of 216 us (s) | 1.95 | 1.89 | 1.83 |
+| Transistor run of 75 us (s) | 132 | 139 | 129 |
 
-The model runs 220 to 280 times faster than the transistors for the same simulated time. HD3 leads in both, within 0.7 dB. The model's HD5 and HD9 read 4 to 13 dB lower than the transistors', because it leaves out the driver's higher-order dynamic terms, but they stay below HD3. At ff_hot no AMP code reaches 50 uA at 10 kHz, so the 10 kHz record runs at code 15 and 53.4 uA.
+The model runs 196 to 212 times faster than the transistors for the same simulated time (both run times depend on the load of the machine, which ran eight workers). HD3 leads in both, within 0.7 dB. The model's HD5 and HD9 read 3.6 to 12.8 dB lower than the transistors', because it leaves out the driver's higher-order dynamic terms, but they stay below HD3. At ff_hot no AMP code reaches 50 uA at 10 kHz, so the 10 kHz record runs at code 15 and 53.4 uA.
 
 Under the planted fault (`tests/faults/scgen_segment_short.patch`, the 4-unit part of the first segment left out of each array) the model's SFDR falls to 38.5, 40.4 and 36.6 dB at tt, ss_cold and ff_hot, and row model_sfdr_50k catches it. A run of the bench on a patched copy at tt showed the transistors at 37.9 dB, so the model still agreed within 0.6 dB.
 
