@@ -19,5 +19,6 @@ Fix: `layout/stivra_core_extract.tcl` sorts the capacitor lines and numbers them
 before it writes `build/layout/stivra_core.spice`. Two builds then differed in one
 printed digit of one capacitor (73.99805f against 73.99804f), because Magic's sums
 still vary now and then. The clean-clone CI run at commit 4340905, the first after this fix,
-read 63.089 dB at ff_hot; the CI figures in the README, the model document and the
+read 63.089 dB at ff_hot, as did the model bench at ff_hot on a sorted build in the work
+tree; the CI figures in the README, the model document and the
 datasheet come from that run.
