@@ -21,7 +21,7 @@ $(BUILD)/rtl/stivra_seq.vvp: $(RTL) rtl/stivra_seq_cosim.sv
 	iverilog -g2012 -Wall -s stivra_seq_cosim -o $@ $^
 
 seqbench:
-	bash benches/seqbench.sh $(BUILD)/seqbench
+	bash benches/signoff/seqbench.sh $(BUILD)/seqbench
 
 # every configuration in signoff/ (the locked limits files are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -37,16 +37,16 @@ pending:
 DESIGN_BENCHES ?= core_dac core_off core_tran
 
 design: all
-	signoff sim benches/design.toml $(DESIGN_BENCHES) -j 3 --out $(BUILD)/signoff/design
+	signoff sim benches/design/design.toml $(DESIGN_BENCHES) -j 3 --out $(BUILD)/signoff/design
 
 core-offset: all
-	status=0; signoff sim benches/design.toml core_offset -j 3 --out $(BUILD)/signoff/design-core_offset || status=$$?; \
+	status=0; signoff sim benches/design/design.toml core_offset -j 3 --out $(BUILD)/signoff/design-core_offset || status=$$?; \
 	$(PYTHON) tools/record_design.py core_offset $(BUILD)/signoff/design-core_offset doc/core-offset.md \
 	  "Core offset before trim, by device and over 40 mismatch samples"; exit $$status
 
 # whole circuit, 50 samples a corner, about 2 core-minutes a sample
 offset-sweep: all
-	status=0; signoff sim benches/design.toml offset_sweep --corner tt,ss_cold -j 2 --out $(BUILD)/signoff/design-offset_sweep || status=$$?; \
+	status=0; signoff sim benches/design/design.toml offset_sweep --corner tt,ss_cold -j 2 --out $(BUILD)/signoff/design-offset_sweep || status=$$?; \
 	$(PYTHON) tools/record_design.py offset_sweep $(BUILD)/signoff/design-offset_sweep doc/offset-sweep.md \
 	  "Untrimmed offset of the whole circuit over 50 mismatch samples"; exit $$status
 
@@ -61,14 +61,14 @@ layout:
 
 
 blocks:
-	signoff sim benches/design.toml scgen_tran lpf_ac lpf_tran --samples 0 -j 3 --out $(BUILD)/signoff/blocks
+	signoff sim benches/design/design.toml scgen_tran lpf_ac lpf_tran --samples 0 -j 3 --out $(BUILD)/signoff/blocks
 
 offset:
-	signoff sim benches/design.toml scgen_offset lpf_offset --samples 30 -j 3 --out $(BUILD)/signoff/offset
+	signoff sim benches/design/design.toml scgen_offset lpf_offset --samples 30 -j 3 --out $(BUILD)/signoff/offset
 
 crossings: all
-	signoff sim benches/crossings.toml scgen_tran lpf_ac lpf_tran clkmon stability zout off startup --samples 0 -j 3 --out $(BUILD)/signoff/crossings-blocks
-	signoff sim benches/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3 --out $(BUILD)/signoff/crossings-main
+	signoff sim benches/design/crossings.toml scgen_tran lpf_ac lpf_tran clkmon stability zout off startup --samples 0 -j 3 --out $(BUILD)/signoff/crossings-blocks
+	signoff sim benches/design/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3 --out $(BUILD)/signoff/crossings-main
 
 
 layout-png: layout
@@ -79,12 +79,12 @@ flow:
 	bash flow/run.sh $(BUILD)/flow
 
 res-noise:
-	status=0; signoff sim benches/design.toml res_noise -j 2 --out $(BUILD)/signoff/design-res_noise || status=$$?; \
+	status=0; signoff sim benches/design/design.toml res_noise -j 2 --out $(BUILD)/signoff/design-res_noise || status=$$?; \
 	$(PYTHON) tools/record_design.py res_noise $(BUILD)/signoff/design-res_noise doc/res-noise.md \
 	  "Thermal noise of res_high_po in .noise against 4kT/R"; exit $$status
 
 scgen-zout:
-	status=0; signoff sim benches/design.toml scgen_zout -j 2 --out $(BUILD)/signoff/design-scgen_zout || status=$$?; \
+	status=0; signoff sim benches/design/design.toml scgen_zout -j 2 --out $(BUILD)/signoff/design-scgen_zout || status=$$?; \
 	$(PYTHON) tools/record_design.py scgen_zout $(BUILD)/signoff/design-scgen_zout doc/scgen-zout.md \
 	  "Generator output impedance and noise at 50 kHz in the hold state"; exit $$status
 
@@ -97,10 +97,10 @@ datasheet:
 
 # output impedance from 1 kHz to 10 MHz at tt, extracted core and schematic core
 zout-sweep:
-	signoff sim benches/datasheet.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep
-	signoff sim benches/design.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep-schematic
+	signoff sim benches/design/datasheet.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep
+	signoff sim benches/design/design.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep-schematic
 
 # the model's long records at three corners: full linearity, long spectra, trim over 200 draws
 model-records: all
-	signoff sim benches/datasheet.toml model_blocks -j 3 --out $(BUILD)/signoff/datasheet-model_blocks
+	signoff sim benches/design/datasheet.toml model_blocks -j 3 --out $(BUILD)/signoff/datasheet-model_blocks
 	$(PYTHON) tools/model_records.py $(BUILD)/signoff/datasheet-model_blocks doc/model-records.md

@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT
 from stivra import measure
 
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "signoff"))
 import model  # noqa: E402
 
 UNITS = [12, 13, 10, 10, 8, 6, 3, 2]

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SEEDS = range(2001, 2001 + int(os.environ.get("STIVRA_SAMPLES", "50")))
 WORKERS = int(os.environ.get("STIVRA_WORKERS", "3"))
 OFS_CODE = 15

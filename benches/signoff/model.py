@@ -9,9 +9,9 @@ import time
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "signoff"))
 
 from stivra import measure, trim  # noqa: E402
 import main as whole  # noqa: E402
@@ -56,7 +56,7 @@ class Blocks:
 
     def run(self, name, body=None, params=""):
         if body is None:
-            with open(os.path.join(ROOT, "benches", "model", f"{name}.sp")) as handle:
+            with open(os.path.join(ROOT, "benches", "model_blocks", f"{name}.sp")) as handle:
                 body = handle.read()
         title, rest = body.split("\n", 1)
         deck = os.path.join(self.folder, f"{name}.sp")
@@ -103,7 +103,7 @@ class Blocks:
                 level = state[name]
             text.append(f"V{name} {name}_drive 0 PWL({' '.join(points)})")
             text.append(f"XB{name} {name}_drive 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-        with open(os.path.join(ROOT, "benches", "model", "generator.sp")) as handle:
+        with open(os.path.join(ROOT, "benches", "model_blocks", "generator.sp")) as handle:
             body = handle.read().replace("*LINES*", "\n".join(text))
         clock_delay = (CLOCK_NS / 2 - 1.0 - (shift % CLOCK_NS)) % CLOCK_NS
         params = (f".param amp={AMP_CODE} clock_ns={CLOCK_NS}n clock_delay={clock_delay}n "

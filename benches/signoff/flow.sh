@@ -19,7 +19,7 @@ results=$work/results/sky130hd/stivra_seq/base
 models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p "$out/gate"
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s stivra_seq_tb -o "$out/gate/stivra_seq_tb.vvp" \
-  "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" benches/stivra_seq_tb.sv \
+  "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" benches/signoff/stivra_seq_tb.sv \
   > "$out/gate/compile.log" 2>&1 || { cat "$out/gate/compile.log" >&2; echo "error: gate-level compile failed" >&2; exit 1; }
 vvp -n "$out/gate/stivra_seq_tb.vvp" > "$out/gate/stivra_seq_tb.log"
 

@@ -5,13 +5,13 @@ import re
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECKS = ["scgen", "lpf", "core"]
 FIGURE = re.compile(r"^((?:pm|fc|iload)_[a-z0-9_]+) = (\S+)\s*$", re.M)
 
 
 def run(name, header, netlist, folder):
-    with open(os.path.join(ROOT, "benches", "stability", f"{name}.sp")) as handle:
+    with open(os.path.join(ROOT, "benches", "signoff", "loops", f"{name}.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
