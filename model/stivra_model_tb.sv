@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
-// Model testbench: the sequencer RTL drives the real-number model, and the load current
-// is written from +start_us to +stop_us. Parameters come from the model bench's file.
+// Model testbench: the sequencer RTL drives the real-number model
 module stivra_model_tb;
 
   string params_file, out_file, lines_file;
@@ -28,6 +27,7 @@ module stivra_model_tb;
     return value;
   endfunction
 
+  // parameters from the file that the model bench writes
   task automatic read_all;
     params = $fopen(params_file, "r");
     if (params == 0) begin
@@ -108,7 +108,7 @@ module stivra_model_tb;
     #900 en = 1'b1;
   end
 
-  // analog time steps and the record
+  // analog time steps, with the load current recorded from +start_us to +stop_us
   initial begin : run
     real now_ns, next_record_ns;
     #0;

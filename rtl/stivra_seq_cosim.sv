@@ -1,12 +1,10 @@
-// Co-simulation wrapper for ngspice's d_cosim with Icarus.
-// d_cosim maps a port's nodes from its most significant bit down, so the lines are
-// bit-reversed here to read in netlist order (ACTP0 first). ivlng stalls on an output
-// port wider than 32 bits, so the two controls have a port of their own.
+// Co-simulation wrapper for ngspice's d_cosim with Icarus
 `timescale 1ns / 1ps
 
 module stivra_seq_cosim (
     input  logic [2:0]  in,     // clk, en, clk_lost
     output logic [31:0] lines,  // act_p[0..7], idle_p[0..7], act_n[0..7], idle_n[0..7]
+    // ivlng stalls on an output port wider than 32 bits, so rst and pd have a port of their own.
     output logic [1:0]  control // rst, pd
 );
   logic [7:0] act_p, idle_p, act_n, idle_n;
@@ -23,6 +21,8 @@ module stivra_seq_cosim (
       .pd      (control[0])
   );
 
+  // d_cosim maps a port's nodes from its most significant bit down, so the lines are
+  // bit-reversed to read in netlist order (ACTP0 first).
   for (genvar i = 0; i < 8; i++) begin : g_order
     assign lines[31 - i] = act_p[i];
     assign lines[23 - i] = idle_p[i];

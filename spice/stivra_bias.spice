@@ -10,7 +10,8 @@ XMN2A pbias nbias nsrc VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.
 XMN2B pbias nbias nsrc VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN2C pbias nbias nsrc VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN2D pbias nbias nsrc VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* R_B sets I = 5 uA at tt (bias_dc run); 1 um wide for about 2% matching
+* R_B sets I = 5 uA at tt (the startup bench reads twice that at IB_CORE), 1 um wide
+* for about 2% matching
 XRB nsrc VSS VSS sky130_fd_pr__res_high_po w=1 l=46
 
 * PMOS mirror, gm/ID 16 at L=2 (pfet_L2 table) keeps Vsg near 1.0 V for headroom at 1.62 V

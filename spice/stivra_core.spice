@@ -38,15 +38,15 @@ XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * I_ref mirrors on PG, 10 uA each except the sink reference
 * gm/ID 17 at L=1 (pfet_L1 table): 0.128 uA/um
 * Every PG mirror uses 2 um fingers like the DAC unit, because narrow fingers carry
-* about 1.7 times the current per um of wide ones (core_dac run).
+* about 1.7 times the current per um of wide ones (core_dac bench, make design).
 Xmref yref PG VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=1 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6
 Xmcmd VCMD PG VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=1 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6
 * The sink reference takes 156 units (40 uA): at 39 units its mismatch set most of the
-* source-sink imbalance that the common-mode loop must absorb (core offset sensitivity run).
+* source-sink imbalance that the common-mode loop must absorb (make core-offset).
 Xmsnk ysnk PG VDD VDD sky130_fd_pr__pfet_01v8 w=312 l=1 nf=156 ad=45.5 as=45.5 pd=366 ps=366
 
 * PBC cascodes hold mref and msnk near the Vsd of the top sources (about 0.4 V), so
-* channel-length modulation does not unbalance sources and sinks by 3% (core_dac run)
+* channel-length modulation does not unbalance sources and sinks by 3% (core_dac bench)
 * gm/ID 16 at L=0.5 (pfet_L0.5 table): 0.5 uA/um
 Xkref ref pbc yref VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xksnk nb pbc ysnk VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=91.2 ps=136.8
@@ -114,7 +114,8 @@ XRS2 rsm B VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 XAP VDD VSS INP A gp IB pbc nbias PD pdb stivra_core_amp
 XAN VDD VSS INN B gn IB pbc nbias PD pdb stivra_core_amp
 * The gate of the output PMOS follows A, so its Cgs hardly loads the amplifier and the loops
-* crossed near 54 MHz with 26 deg (core_stab run). 0.8 pF at each gate sets the crossover lower.
+* crossed near 54 MHz with 26 deg (driver loops of the stability bench). 0.8 pF at each
+* gate sets the crossover lower.
 XCGP gp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCGN gn VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -128,7 +129,7 @@ XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * output PMOS, 30 to 130 uA, well tied to its source to avoid the body effect
 * L=0.25 (pfet_L0.25 table) lowers Vsg by about 0.1 V against L=0.5. At 130 uA the gate
-* reaches 0.24 V at tt and 0.12 V at ss_cold (core_tran runs).
+* reaches 0.24 V at tt and 0.12 V at ss_cold (core_tran bench).
 Xmp OUTP gp A A sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
 Xmn OUTN gn B B sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
 

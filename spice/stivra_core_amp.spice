@@ -11,8 +11,8 @@ Xin1 fold1 INPOS tail VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80
 Xin2 fold2 INNEG tail VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * fold sources, 4 uA
-* Their mismatch reached the input one to one at L=2 and led the offset (core offset
-* sensitivity run). gm/ID 12 at L=8 and 128 um2 take it down about three times.
+* Their mismatch reached the input one to one at L=2 and led the offset (make
+* core-offset). gm/ID 12 at L=8 and 128 um2 take it down about three times.
 Xsrc1 fold1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xsrc2 fold2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -60,7 +60,7 @@ xmd D G VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.5
 xmf VDD D G VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh G NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The diode, the follower and the gate load of G form a local loop that rang without this
-* bypass. With 2 pF it keeps 58 deg at ff_hot (loop opened at G in a scratch deck).
+* bypass. With 2 pF it keeps 58 deg at ff_hot (a one-off deck with the loop opened at G).
 xcsh D G sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * power-down

@@ -1,12 +1,10 @@
 Stivra core power-down: current out of each output with PD high
 
-* The body is held at 0.9 V so each output has a defined level, and the bias block is
-* off (its bias lines go to the rails when PD is high). The second copy sees VREF at 0 V.
-
 VDD vdd 0 {vdd}
 VPD pd 0 {vdd}
 VHI hi 0 {vdd}
 VLO lo 0 0
+* body held at 0.9 V so each output has a defined level
 VBODY body 0 0.9
 
 .subckt load outp outn body

@@ -1,8 +1,5 @@
 Stivra generator output impedance at 50 kHz in the hold state
 
-* Every line is static at step 0 of a period after the reset has opened: rst low, every
-* segment idle, AMP code 7. The lpf1 input resistors are left off, so the figure is the
-* generator's own Thevenin impedance.
 * The default sparse solver is named because ngspice refuses .noise under KLU.
 .options sparse
 
@@ -24,6 +21,8 @@ VHI hi_src 0 {vdd}
 RLO lo_src lo 1k
 RHI hi_src hi 1k
 
+* step 0 after the reset has opened: rst low, every segment idle, AMP code 7
+* The lpf1 input resistors are left off, so the figure is the generator's own impedance.
 XDUT vdd 0 vref ib pd lo lo hi hi hi lo
 + lo lo lo lo lo lo lo lo
 + hi hi hi hi hi hi hi hi

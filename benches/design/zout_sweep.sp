@@ -1,8 +1,6 @@
 Stivra output impedance of one side against frequency, at rest, bench load in place, body floating
 
-* The side's share is half the core's differential impedance, as in the sign-off zout
-* bench, from which the case at rest (OFS 15, OUTP) is taken unchanged.
-
+* the case at rest (OFS 15, OUTP) of the sign-off zout bench, unchanged
 VDD vdd 0 {vdd}
 VPD pd 0 0
 VHI hi 0 {vdd}
@@ -39,6 +37,7 @@ ac dec 20 1k 10meg
 
 let s = 2 * pi * frequency * j(1)
 let zload = 200 + 1 / (1 / 1000 + s * 10e-9)
+* the side's share is half the core's differential impedance, as in the zout bench
 let zcore = 1 / (1 / (v(op_qp) - v(b_qp)) - 1 / zload) - zload
 let zout_mohm = mag(zcore) / 2e6
 let zout_deg = 180 / pi * cph(zcore)

@@ -1,10 +1,5 @@
 Stivra common-mode loop: the imbalance it absorbs and the correction it has left
 
-* The body floats first, then is tied 0.3 V above and below VREF. Tied, the DDA sits at
-* one end of its range, and the DC current out of the body is what the sources and
-* sinks then leave unbalanced. Per sink, half the sum of the two readings is the half
-* range of the correction and half their difference is the part in use.
-
 .param rbody=1G
 .param shift=0
 
@@ -29,6 +24,7 @@ VMN outn ln0 0
 RSN ln0 ln1 200
 RBN ln1 body 1k
 CBN ln1 body 10n
+* body floating first, then tied 0.3 V above and below VREF
 RBODY body tie {rbody}
 VBODY tie 0 {vref + shift}
 
@@ -37,6 +33,8 @@ op
 let mean_mv = abs((v(outp) + v(outn))/2 - v(vref))*1e3
 echo "cm_mean_mv = $&mean_mv"
 
+* Tied, the DDA sits at one end of its range, and the body current is what the sources
+* and sinks leave unbalanced.
 alterparam rbody = 1
 alterparam shift = 0.3
 reset
@@ -50,6 +48,7 @@ op
 let low_ua = (i(vmp) + i(vmn))*1e6/2
 let high_ua = $high
 
+* per sink, half range of the correction and the part in use
 let range_ua = abs(high_ua - low_ua)/2
 let use_ua = abs(high_ua + low_ua)/2
 let spare_ua = range_ua - 2*use_ua

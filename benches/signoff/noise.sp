@@ -1,8 +1,5 @@
 Stivra output current noise at 50 kHz, estimated from .noise with the generator's kT/C by hand
 
-* ngspice has no periodic noise analysis, so the filters, core and bias are analysed in
-* .noise at rest, and the generator is a source of its own impedance whose sampled noise
-* is added by hand below. Every current figure is the load current (i(OUTP) - i(OUTN))/2.
 * The default sparse solver is named because ngspice refuses .noise under KLU.
 .options sparse
 
@@ -18,7 +15,7 @@ XBIAS vdd 0 pd ib_scgen ib_lpf1 ib_lpf2 ib_core_bias stivra_bias
 VMIB ib_core ib_core_bias 0
 XLGEN ib_scgen ib_scgen 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* generator at rest, 1347 Ohm a side from the scgen_zout design check (tt, hold state)
+* generator at rest, 1347 Ohm a side from make scgen-zout (tt, hold state)
 * Its noise is the kT/C figure below, so the resistors are kept out of .noise.
 VGENP gen_src_p 0 DC {vref} AC 0.5
 VGENN gen_src_n 0 DC {vref} AC -0.5
@@ -57,7 +54,8 @@ RBN mid_n body 1k
 CBN mid_n body 10n
 RBODY body 0 1G
 
-* load current as a voltage, 1e6 V/A, so 1 uV/sqrt(Hz) reads 1 pA/sqrt(Hz)
+* load current (i(OUTP) - i(OUTN))/2 as a voltage, 1e6 V/A, so 1 uV/sqrt(Hz) reads
+* 1 pA/sqrt(Hz). Every current figure below is this load current.
 HP iout_half 0 VMP 0.5e6
 HN iout iout_half VMN -0.5e6
 

@@ -1,16 +1,15 @@
 Stivra disabled: current out of each output once a burst has ended
-* One burst runs, EN falls and the sequencer finishes the period and the drain before
-* it powers the macro down. The outputs are then read with VREF present and again after
-* VREF has dropped to 0 V. The body is held at 0.9 V so that each output sees a level.
 
 .include $ROOT/spice/stivra.spice
 .model stivra_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stivra_seq.vvp"]
 
 VDD vdd 0 {vdd}
+* VREF drops to 0 V after the first reading
 VVREF vref_source 0 PWL(0 {vref} 72u {vref} 73u 0)
 RVREF vref_source vref 1k
 VCLK clk_source 0 PULSE(0 {vdd} 0 2n 2n 310.5n 625n)
 RCLK clk_source clk 100
+* one burst, then the sequencer finishes the period and the drain and powers down
 VEN en_source 0 PWL(0 0 2u 0 2.002u {vdd} 30u {vdd} 30.002u 0)
 REN en_source en 100
 VLO lo 0 0
@@ -25,12 +24,14 @@ VMN outn load_n 0
 RSN load_n mid_n 200
 RBN mid_n body 1k
 CBN mid_n body 10n
+* body held at 0.9 V so that each output sees a level
 VBODY body 0 0.9
 
 .control
 save i(vmp) i(vmn) v(xdut.pd)
 tran 10n 82u 0 10n
 meas tran pd_idle find v(xdut.pd) at=70u
+* read with VREF present, then at 0 V
 meas tran p_vref find i(vmp) at=70u
 meas tran n_vref find i(vmn) at=70u
 meas tran p_zero find i(vmp) at=82u

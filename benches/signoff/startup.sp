@@ -1,16 +1,11 @@
 Stivra bias start-up: supply ramps of 1 us and 1 ms and a pd step
-* Each case has its own bias block, loaded like the blocks it feeds: an NMOS diode on the
-* generator's output, which sources, and a PMOS diode on each output that sinks.
-* t_start_us counts from the later of the ramp's end and the pd edge to the last exit from a
-* 2% band around the settled output current, and is never negative. ib_settled_ua is that
-* settled current for each case, because a bias resting at a false point settles quickly
-* too. The two ramps run as two transients, because a slow ramp in the same circuit held
-* the constant-supply copy about 1% off its settled value until the ramp ended.
 
 .param tramp=1u
 * Gear integration: the trapezoidal rule rings point to point on the diode loads at 50 ns steps
 .option method=gear
 
+* each case's own bias block sees the blocks' diodes: NMOS on the generator's sourcing
+* output, PMOS on the sinking ones
 .subckt load_diodes VDD IB1 IB2 IB3 IB4
 XL1 IB1 IB1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XL2 IB2 IB2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -39,6 +34,8 @@ save i(vm1) i(vm3)
 tran 20n 100u 0 50n
 let fin1 = i(vm1)[length(i(vm1)) - 1]
 let fin3 = i(vm3)[length(i(vm3)) - 1]
+* t_start_us runs from the later of the ramp's end and the pd edge to the last exit from
+* a 2% band around the settled current, clipped at zero
 let dev1 = abs(i(vm1) - fin1) / abs(fin1) - 0.02
 let dev3 = abs(i(vm3) - fin3) / abs(fin3) - 0.02
 meas tran exit1 when dev1=0 cross=last
@@ -51,10 +48,13 @@ let ib1 = abs(fin1) * 1e6
 let ib3 = abs(fin3) * 1e6
 echo "t_start_us = $&t1"
 echo "t_start_us = $&t3"
+* A bias resting at a false point settles quickly too, so the settled current is printed.
 echo "ib_settled_ua = $&ib1"
 echo "ib_settled_ua = $&ib3"
 
 * slow ramp
+* It runs as a transient of its own. In the same circuit it held the constant-supply copy
+* about 1% off its settled value until the ramp ended.
 alterparam tramp=1m
 reset
 tran 20n 1.1m 0 100n

@@ -1,18 +1,6 @@
 Stivra output impedance at 50 kHz, each side in turn, bench load in place, body floating
 
-* Each copy of the core takes an AC test current between one output and the body. With
-* the body floating, the test current returns through the other side's load and both
-* outputs of the core, so the core's differential impedance is what remains after the two
-* loads are taken out, and each side's share is half of it. A common-mode loop carries
-* no current in this condition.
-* The side is read at rest (OFS 15) and with +50 and -50 uA of DC load current at OFS 0
-* and 31. The DC input goes through the bench's 1 kOhm input resistors. It starts at
-* +/-0.25 V and is corrected once from a first operating point, so the currents do not
-* depend on R_S or the DAC.
-* The 200 fF route from the core to the macro's pins counts as part of each side.
-* zout_cm_mohm drives both outputs with the same current, body floating, and reads the
-* common-mode voltage over the total current.
-
+* DC input for +50 and -50 uA, first guesses that the control block corrects
 .param vd_hi0=0.25 vd_lo0=-0.25 vd_hi31=0.25 vd_lo31=-0.25
 
 VDD vdd 0 {vdd}
@@ -39,7 +27,8 @@ XDUT vdd 0 vref ib pd inp inn vcmd ofs0 ofs1 ofs2 ofs3 ofs4 outp outn stivra_cor
 XLP outp body side_load
 XLN outn body side_load
 RBODY body 0 1G
-* route from the core to the macro edge, the top netlist's estimate
+* route from the core to the macro edge, the top netlist's estimate, counted as part of
+* each side
 CRP outp 0 200f
 CRN outn 0 200f
 .ends
@@ -79,6 +68,8 @@ ITCMN 0 on_cm DC 0 AC 1
 save all
 
 * DC input for +50 and -50 uA: one linear correction at each OFS code
+* The correction comes from a first operating point, so the load currents do not depend
+* on R_S or the DAC.
 op
 let g0 = (v(op_h0p) - v(on_h0p) - v(op_l0p) + v(on_l0p)) / 2400 / 0.5
 let g31 = (v(op_h31p) - v(on_h31p) - v(op_l31p) + v(on_l31p)) / 2400 / 0.5
@@ -109,6 +100,9 @@ let s = 2 * pi * 50e3 * j(1)
 let zload = 200 + 1 / (1 / 1000 + s * 10e-9)
 
 * each side: half the core's differential impedance
+* With the body floating, the test current returns through the other side's load and the
+* common-mode loop carries none of it. Both loads are taken out, and half of what is left
+* is the side's share.
 let zp_q = mag(1 / (1 / (v(op_qp) - v(b_qp)) - 1 / zload) - zload) / 2e6
 let zn_q = mag(1 / (1 / (v(on_qn) - v(b_qn)) - 1 / zload) - zload) / 2e6
 let zp_h0 = mag(1 / (1 / (v(op_h0p) - v(b_h0p)) - 1 / zload) - zload) / 2e6
@@ -119,6 +113,7 @@ let zp_h31 = mag(1 / (1 / (v(op_h31p) - v(b_h31p)) - 1 / zload) - zload) / 2e6
 let zn_h31 = mag(1 / (1 / (v(on_h31n) - v(b_h31n)) - 1 / zload) - zload) / 2e6
 let zp_l31 = mag(1 / (1 / (v(op_l31p) - v(b_l31p)) - 1 / zload) - zload) / 2e6
 let zn_l31 = mag(1 / (1 / (v(on_l31n) - v(b_l31n)) - 1 / zload) - zload) / 2e6
+* common-mode voltage over the total current
 let zcm = mag(v(op_cm) + v(on_cm)) / 4e6
 
 let sides = vector(10)

@@ -1,8 +1,4 @@
-"""Measurements on simulated or tested waveforms.
-
-Every spectral figure is taken over whole periods of a uniformly resampled record, so a
-record that is not a whole number of periods is refused rather than leaked.
-"""
+"""Measurements on simulated or tested waveforms."""
 import numpy as np
 
 
@@ -45,7 +41,8 @@ def average(time, value, start, stop):
 def harmonics(time, value, frequency, start, periods, count, points_per_period=256):
     """Peak amplitudes of harmonics 0..count over `periods` whole periods from `start`.
 
-    Index 0 is the DC value; index n is the peak amplitude of n times `frequency`.
+    Index 0 is the DC value; index n is the peak amplitude of n times `frequency`. The
+    window must hold whole periods, because a fraction of a period would leak into every bin.
     """
     if periods < 1 or int(periods) != periods:
         raise MeasurementError("periods must be a whole number of at least 1")

@@ -1,12 +1,4 @@
-"""Production trim of Stivra's offset and amplitude.
-
-The tester reads the DC output current at two known offset codes and the amplitude at one
-amplitude code, all at 27 C and 1.8 V. The offset DAC is linear in its code, so the two
-readings give the code of zero DC. The amplitude goes as 1/C_F, and
-C_F = C_F0 (0.8 + 0.4 code / 15), so one reading gives the code of 50 uA. The gain errors
-move a little with the code, so the tester reads the amplitude again at that code, and
-the read-back moves it one step where the neighbour is predicted nearer 50 uA.
-"""
+"""Production trim of Stivra's offset and amplitude, from readings at 27 C and 1.8 V."""
 import argparse
 import math
 import sys
@@ -25,7 +17,7 @@ class TrimError(ValueError):
 
 
 def feedback_ratio(code):
-    """C_F / C_F0 at an amplitude code."""
+    """C_F / C_F0 at an amplitude code. The amplitude goes as 1/C_F."""
     return 0.8 + 0.4 * code / (AMP_CODES - 1)
 
 
@@ -49,7 +41,8 @@ def _code(text, what, limit):
 def offset_code(readings):
     """OFS code that brings the DC current nearest zero.
 
-    readings: two (code, dc_ua) pairs, in either order.
+    readings: two (code, dc_ua) pairs, in either order. The DAC is linear in its code, so
+    the two readings give the code of zero DC.
     """
     if len(readings) != 2:
         raise TrimError(f"need exactly two offset readings, got {len(readings)}")
@@ -137,8 +130,8 @@ def _readback_order(first, second, target_ua):
 def amplitude_trim(readings, target_ua=TARGET_UA):
     """AMP code from a first reading and, where given, a read-back at the code it chose.
 
-    The read-back moves the code one step where the neighbour is predicted nearer the
-    target. A part is refused only where no code is predicted within the tolerance.
+    The gain errors move a little with the code, so the read-back moves the code one step
+    where the neighbour is predicted nearer the target. A part is refused only where no code is predicted within the tolerance.
     """
     if not 1 <= len(readings) <= 2:
         raise TrimError(f"need one or two amplitude readings, got {len(readings)}")

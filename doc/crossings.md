@@ -16,11 +16,11 @@ VREF is 0.9 V everywhere. The main bench trims every corner at 27 C and 1.8 V wi
 
 ## Running them
 
-`make crossings` runs the block benches at all seven corners and the main bench at the four passive crossings through `benches/crossings.toml`, which takes its corners and cells from the crossing configuration. It takes about an hour on three cores. Every figure below comes from the schematic unless it says otherwise, from runs of 2026-12-23 with `signoff sim benches/crossings.toml BENCH --samples 0`. The crossing configuration now takes the drawn core's extraction, as signoff/stivra.toml does. Apart from the phase margins, these runs had the core as a schematic, before its output capacitors were added for the common-mode loop, and were not repeated on the extracted core.
+`make crossings` runs the block benches at all seven corners and the main bench at the four passive crossings through `benches/design/crossings.toml`, which takes its corners and cells from the crossing configuration. It takes about an hour on three cores. Every figure below comes from the schematic unless it says otherwise, from runs of 2026-12-23 with `signoff sim benches/design/crossings.toml BENCH --samples 0`. The crossing configuration now takes the drawn core's extraction, as signoff/stivra.toml does. Apart from the phase margins, these runs had the core as a schematic, before its output capacitors were added for the common-mode loop, and were not repeated on the extracted core.
 
 ## Amplitude trim at the passive crossings
 
-Run: `signoff sim benches/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3`, C_F0 = 203.75 units. The generator then had its input pair at 60 um2 a side, before the offset change, with a transfer loop gain within 0.3 dB of the final one.
+Run: `signoff sim benches/design/crossings.toml main --corner fast_rc_high,slow_rc_low,typical_r_high_c_low,typical_r_low_c_high --samples 0 -j 3`, C_F0 = 203.75 units. The generator then had its input pair at 60 um2 a side, before the offset change, with a transfer loop gain within 0.3 dB of the final one.
 The needed code is the unclipped code that the reading at AMP code 7 asks for, from C_F = C_F0 (0.8 + 0.4 code/15).
 
 | Crossing | Reading at code 7 (uA) | Needed code | Chosen OFS / AMP | At 27 C, 1.8 V (uA) | At the corner (uA) | SFDR (dB) | DC after trim (uA) | Supply (uA) |
@@ -32,13 +32,13 @@ The needed code is the unclipped code that the reading at AMP code 7 asks for, f
 
 The trim procedure refuses the fast_rc_high part, because code 0 is predicted at 48.74 uA, outside 2% of 50 uA. The need spans 1.562 between the two extreme crossings against the window's 1.542 between codes -0.5 and 15.5, and the passives alone account for about 1.56 (see the note on the amplitude trim span). This is unmet, and the rows amplitude_code_crossings and amplitude_trim_point_crossings will fail at fast_rc_high and at the code of slow_rc_low until it is closed.
 
-With the drawn core extracted, `signoff run signoff/stivra_crossings.toml` (2026-12-23, the configuration that CI runs) reads the needed codes -0.78, 15.61, 1.94 and 13.22 and trim-point amplitudes of 48.68 (refused part, read at code 0), 50.79, 49.85 and 50.39 uA at fast_rc_high, slow_rc_low, typical_r_high_c_low and typical_r_low_c_high. The SFDR at OFS 0 and 31 is 61.15 dB at ss_cold and 58.92 dB at slow_hot (row sfdr_ofs_ends). The two amplitude rows stand in `signoff/pending` as out of reach.
+With the drawn core extracted, `signoff run signoff/stivra_crossings.toml` (2026-12-23, the configuration that CI runs) reads the needed codes -0.78, 15.61, 1.94 and 13.22 and trim-point amplitudes of 48.68 (refused part, read at code 0), 50.79, 49.85 and 50.39 uA at fast_rc_high, slow_rc_low, typical_r_high_c_low and typical_r_low_c_high. The SFDR at OFS 0 and 31 is 61.15 dB at ss_cold and 58.92 dB at slow_hot (row sfdr_ofs_ends). The two amplitude rows stand in `signoff/pending` as out of reach after three recorded attempts, which the attempt records "Amplitude trim at the passive crossings, attempt 1" to "attempt 3" describe.
 
 Note that the supply current follows the resistors closely (560 uA with resistors high and 807 uA with them low at typical transistors), because the beta multiplier's current goes as 1/R^2 and the core's reference current as 1/R.
 
 ## Gain against an ideal amplifier
 
-Each block testbench compares its block with the same passives around an ideal amplifier: scgen_tran with the charge of the table into C_F (63.537 units of fundamental after the hold, times VREF over C_F in units), lpf_ac with a copy of both sections around ideal op-amps. The figures are the gain error at 50 kHz in percent. The rows tt, ss_cold and ff_hot come from `make blocks` (benches/design.toml). The crossing rows come from the crossing runs, and the generator's there were taken before its input pair was enlarged for offset, except slow_hot, fast_rc_high and slow_rc_low, which were run again.
+Each block testbench compares its block with the same passives around an ideal amplifier: scgen_tran with the charge of the table into C_F (63.537 units of fundamental after the hold, times VREF over C_F in units), lpf_ac with a copy of both sections around ideal op-amps. The figures are the gain error at 50 kHz in percent. The rows tt, ss_cold and ff_hot come from `make blocks` (benches/design/design.toml). The crossing rows come from the crossing runs, and the generator's there were taken before its input pair was enlarged for offset, except slow_hot, fast_rc_high and slow_rc_low, which were run again.
 
 The generator's error is largest with slow transistors and low resistors (-0.23% at code 0), because lpf1's input resistors are its load and are lowest there, and at ff_hot (-0.21% at code 0), where its transfer loop gain is lowest (54.3 dB). Both are slightly over 0.2%. Every other figure is under 0.2%, and the first circuit had -1.0 to -1.8% in the generator alone.
 
@@ -70,9 +70,9 @@ Each phase margin is the worst of its loops in the stability bench, with the ext
 
 The generator, the filters, the bias, the clock monitor and the core's output impedance and disabled current hold their rows at every crossing. The clock-loss timeout (3.96 to 7.36 us) and the power-on reset (1.00 to 1.37 V) stay inside 3 to 8 us and 1.0 to 1.55 V, though the power-on reset at fast_rc_high sits on its lower limit.
 
-The phase margins were run again once the core was drawn, with the extracted core and the generator as it stands (`signoff sim benches/crossings.toml stability --samples 0 -j 3`, 2026-12-23), and every loop keeps at least 56.4 deg. The first crossing run, with the core as a schematic and without its output capacitors, had found the core's common-mode loop at 28.8 to 42.4 deg, crossing over near 42 MHz. The output impedance and disabled current above still come from that first run.
+The phase margins were run again once the core was drawn, with the extracted core and the generator as it stands (`signoff sim benches/design/crossings.toml stability --samples 0 -j 3`, 2026-12-23), and every loop keeps at least 56.4 deg. The first crossing run, with the core as a schematic and without its output capacitors, had found the core's common-mode loop at 28.8 to 42.4 deg, crossing over near 42 MHz. The output impedance and disabled current above still come from that first run.
 
-The SFDR with the offset DAC at codes 0 and 31 at ss_cold and slow_hot, and the short main bench of the crossing configuration, were not run, because the main bench does not have those modes yet. Their rows stand in the crossing configuration and fail until it does.
+The SFDR with the offset DAC at codes 0 and 31 at ss_cold and slow_hot and the short main bench were not part of these block runs. They run as benches of the crossing configuration, and their figures from its CI run are given under the amplitude trim above.
 
 ## Rows kept for CI
 

@@ -2,7 +2,7 @@
 
 The sequencer (`rtl/stivra_seq.sv`) is taken to a routed block by the kit's stock OpenROAD flow on sky130hd.
 `flow/run.sh` runs the flow's own Makefile from a work folder of ours with `flow/config.mk` and `flow/constraint.sdc`, then times the routed block once at each corner with `flow/corner_sta.tcl`.
-`make flow` works in `build/flow/`, and the flow bench (`benches/flow.sh`, row `flow` of `signoff/stivra.toml`) works in its own run folder.
+`make flow` works in `build/flow/`, and the flow bench (`benches/signoff/flow.sh`, row `flow` of `signoff/stivra.toml`) works in its own run folder.
 The flow is started from the work folder because some of its steps write beside themselves and `$FLOW_HOME` is read-only for us.
 
 ```
@@ -81,7 +81,7 @@ The flow's own final report, with both corners in one session, gave 29.53 ns of 
 
 ## Gate-level run
 
-The bench also runs the sequencer testbench (`benches/stivra_seq_tb.sv`) in Icarus on the flow's final netlist `6_final.v`, which has the clock tree and the port and repair buffers.
+The bench also runs the sequencer testbench (`benches/signoff/stivra_seq_tb.sv`) in Icarus on the flow's final netlist `6_final.v`, which has the clock tree and the port and repair buffers.
 The cells come from the kit's models in `sky130_fd_sc_hd/verilog` (`primitives.v` and `sky130_fd_sc_hd.v`), compiled with `-g2012 -DFUNCTIONAL -DUNIT_DELAY=#1`.
 A unit delay on each cell keeps the clock tree and the reset buffers in their order, so no register sees a new value in the time step of its own edge.
 

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model in `model/stivra_model.sv` follows the analog chain from the sequencer's lines to the load current, one equation a block, and steps every 2.5 ns. The sequencer RTL (`rtl/stivra_seq.sv`) drives it in `model/stivra_model_tb.sv`, so the model has no sequence of its own. Every parameter comes from short block simulations that the `model` bench runs at its corner through the sign-off netlist, with the extracted core and the other blocks as schematics. The bench writes them to `stivra_model.params` in its run folder, and the testbench refuses a file with a missing, renamed, extra or non-numeric entry.
+The model in `model/stivra_model.sv` follows the analog chain from the sequencer's lines to the load current, one equation a block, and steps every 2.5 ns. The sequencer RTL (`rtl/stivra_seq.sv`) drives it in `model/stivra_model_tb.sv`, so the model has no sequence of its own. Every parameter comes from short block simulations that the `model` bench runs at its corner through the sign-off netlist, with the extracted core and the other blocks as schematics. The block decks are in `benches/model_blocks/`, and the table below names each one. The bench writes the parameters to `stivra_model.params` in its run folder, and the testbench refuses a file with a missing, renamed, extra or non-numeric entry.
 
 ## Equations
 
@@ -49,7 +49,7 @@ Under the planted fault (`tests/faults/scgen_segment_short.patch`, the 4-unit pa
 
 ## Long records
 
-`make model-records` runs the block simulations at the three corners (`model_blocks` in `benches/datasheet.toml`) and then `tools/model_records.py`, which records in `doc/model-records.md`:
+`make model-records` runs the block simulations at the three corners (`model_blocks` in `benches/design/datasheet.toml`) and then `tools/model_records.py`, which records in `doc/model-records.md`:
 - amplitude, DC and SFDR at all 512 pairs of AMP and OFS codes (the tt table is `build/model/linearity.csv`, which `tools/plots.py linearity` draws),
 - spectra over 64 periods, with the hold's images at harmonics 31 and 33,
 - the production trim over 200 fixed-seed draws of the model's mismatch at tt.

@@ -8,7 +8,7 @@ add the generator's sampled kT/C noise by hand. Every figure is the load current
 
 ## Method
 
-`benches/noise.sp` is the sign-off bench `noise` of `signoff/stivra.toml`, so it runs at
+`benches/signoff/noise.sp` is the sign-off bench `noise` of `signoff/stivra.toml`, so it runs at
 every corner with the extracted core. It wires stivra_bias, two stivra_lpf sections and
 stivra_core as the top netlist does, with the top netlist's wire loads, OFS at 15 and
 VREF from a 1 kOhm source. Each side carries the bench load (200 Ohm in series with
@@ -17,18 +17,18 @@ each load feeds a current-controlled voltage source of 1e6 V/A, so `.noise` on t
 voltage reads directly in pA/sqrt(Hz) (1 uV/sqrt(Hz) is 1 pA/sqrt(Hz)).
 
 The generator is replaced by a DC source at VREF behind its own output impedance, 1347 Ohm
-a side. That value comes from `benches/scgen_zout.sp`, an AC check of the generator in
+a side. That value comes from `benches/design/scgen_zout.sp`, an AC check of the generator in
 its hold state (rst low, every line static, AMP code 7), which reads 1347 Ohm at tt,
 1664 Ohm at ss_cold and 1133 Ohm at ff_hot, nearly resistive. Against lpf1's 1 MOhm input
 resistors the spread changes nothing, so the tt value stands at every corner. The two
 resistors are kept out of `.noise`, because the generator's noise is the kT/C figure.
 
 We checked first that the kit's res_high_po makes thermal noise in `.noise`, because the
-filter resistors turned out to carry most of the noise. `benches/res_noise.sp` reads one
+filter resistors turned out to carry most of the noise. `benches/design/res_noise.sp` reads one
 1 um by 786.6 um segment of the filter resistor and an ideal resistor of the same value
 against 4kT/R at the run's temperature. Both give a ratio of 1.000 at all three corners
 (255.9, 282.1 and 228.0 kOhm at tt, ss_cold and ff_hot), as recorded in "Thermal noise of
-res_high_po in .noise against 4kT/R" (`signoff sim benches/design.toml res_noise`,
+res_high_po in .noise against 4kT/R" (`signoff sim benches/design/design.toml res_noise`,
 2026-12-23).
 
 `.noise` runs from 49 to 51 kHz in 10 Hz steps. in_density_pa is the density at 50 kHz,

@@ -1,7 +1,7 @@
 # Bias start-up held the loop at a false point
 
 The first start-up device ran from pbias to nbias. At ss_cold (1.62 V, -20 C) the
-bias_dc run settled with 0.32 uA out of each bias pin instead of about 7 uA: the
+operating point of the bias alone settled with 0.32 uA out of each bias pin instead of about 7 uA: the
 start-up device stayed on, shorted pbias to nbias, and the stack of one PMOS diode and
 one NMOS diode left nbias at 0.59 V, too low to turn the sense pull-down on.
 

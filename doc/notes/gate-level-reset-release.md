@@ -10,4 +10,4 @@ The functional models without a unit delay give the same 186, because the reset 
 
 The fix is in the testbench, whose clock-stop case now releases clk_lost a quarter clock after the edge (`#(HALF / 2);` between `clocks(4);` and `clk_lost = 1'b0;`).
 A release on the edge is a recovery violation in silicon as well, so no case of the design is lost.
-With that line the same netlist gives 0 failures and 0 unknown outputs, and the RTL 0 and 0 (`bash benches/seqbench.sh`).
+With that line the same netlist gives 0 failures and 0 unknown outputs, and the RTL 0 and 0 (`bash benches/signoff/seqbench.sh`).

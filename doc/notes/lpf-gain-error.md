@@ -6,4 +6,4 @@ About 0.07% of that is the DC gain, and the rest follows the op-amp's GBW of abo
 
 Cc is now 0.83 pF, which raises the loop gain at 50 kHz to 46 dB.
 With the final pair and 1 um wide resistors the error is 0.093% at tt, 0.092% at ss_cold and 0.102% at ff_hot for lpf1, and at most 0.110% for lpf2 (make blocks, lpf_ac on the schematic, 2026-12-23).
-The differential loops keep 66 to 81 deg of margin with the estimated MIM bottom plates in place (benches/stability/lpf.sp).
+The differential loops keep 66 to 81 deg of margin with the estimated MIM bottom plates in place (benches/signoff/loops/lpf.sp).

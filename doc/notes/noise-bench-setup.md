@@ -4,7 +4,7 @@ Three slips cost runs while the noise estimate was built (`signoff sim
 signoff/stivra.toml noise --corner tt`, 2026-12-23).
 
 ngspice 45 refuses `.noise` under KLU with "Noise simulation is not (yet) supported with
-'option KLU'", which a copy of `benches/res_noise.sp` with `.options klu` showed. Every
+'option KLU'", which a copy of `benches/design/res_noise.sp` with `.options klu` showed. Every
 noise deck now names `.options sparse`.
 
 A `.noise` sweep of many points leaves its integrated-noise plot current, so the first

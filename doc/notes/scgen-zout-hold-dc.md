@@ -2,10 +2,10 @@
 
 The generator's output impedance is read in the hold state, with rst low and every line
 static. Its summing nodes then have no DC path except the open reset gates, and the first
-version of `benches/scgen_zout.sp` left their level to the operating point. At ff_hot the
+version of `benches/design/scgen_zout.sp` left their level to the operating point. At ff_hot the
 junction leakage won and the outputs rested at 1.48 V common mode, so the bench read
 4.4 kOhm a side, and at tt the outputs sat 147 mV apart (`signoff sim
-benches/design.toml scgen_zout --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-23).
+benches/design/design.toml scgen_zout --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-23).
 
 The bench now puts 1 GOhm across each C_F, between the summing node and its output, in
 place of the periodic reset. It carries 0.1% of C_F's admittance at 50 kHz and is kept
