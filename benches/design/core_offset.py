@@ -3,8 +3,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from stivra import ngspice  # noqa: E402
 
 SEEDS = range(1001, 1041)
 STEP_MV = 1.0
@@ -67,13 +71,12 @@ def spice(folder, name, text, wanted):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    output = ngspice.run(deck)
     values = []
     for key in wanted:
         found = re.search(rf"(?m)^{re.escape(key)} = (\S+)", output)
-        if result.returncode != 0 or not found:
-            raise BenchError(f"{name}: ngspice gave no {key}; see {deck}")
+        if not found:
+            raise BenchError(f"{name}: ngspice printed no {key}; see {deck[:-3]}.log")
         values.append(float(found.group(1)))
     return values
 
@@ -193,6 +196,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (KeyError, BenchError, OSError) as error:
+    except (KeyError, BenchError, ngspice.SpiceError, OSError) as error:
         print(f"core offset bench: {error}", file=sys.stderr)
         sys.exit(1)

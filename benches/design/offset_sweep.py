@@ -3,11 +3,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from stivra import ngspice  # noqa: E402
+
 SEEDS = range(2001, 2001 + int(os.environ.get("STIVRA_SAMPLES", "50")))
 WORKERS = int(os.environ.get("STIVRA_WORKERS", "3"))
 OFS_CODE = 15
@@ -64,12 +67,14 @@ def run(folder, header, netlist, seed):
     with open(deck, "w") as handle:
         handle.write(DECK.format(seed=seed, header=header, netlist=netlist, root=ROOT, ofs=pins(OFS_CODE, 5),
                                  amp=pins(AMP_CODE, 4), start=WINDOW[0], stop=WINDOW[1]))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(work, "offset.log"), "w") as handle:
-        handle.write(output)
+    try:
+        output = ngspice.run(deck)
+    except ngspice.SpiceError as error:
+        print(f"offset sweep, seed {seed}: {error}", file=sys.stderr)
+        return seed, None
     found = re.search(r"(?m)^dc_ua = (\S+)", output)
-    if result.returncode != 0 or not found or re.search(r"(?m)^Error", output):
+    if not found:
+        print(f"offset sweep, seed {seed}: no dc_ua in {work}/offset.log", file=sys.stderr)
         return seed, None
     return seed, float(found.group(1))
 

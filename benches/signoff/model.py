@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "signoff"))
 
-from stivra import measure, trim  # noqa: E402
+from stivra import measure, ngspice, trim  # noqa: E402
 import main as whole  # noqa: E402
 
 AMP_CODE = 7
@@ -39,22 +39,13 @@ def numbers(pattern, text, what):
             for match in found]
 
 
-def table(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path} is not a table of {len(names)} columns")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 class Blocks:
     def __init__(self, folder, header, netlist):
         self.folder = folder
         self.header = header
         self.netlist = netlist
 
-    def run(self, name, body=None, params=""):
+    def run(self, name, body=None, params="", data=()):
         if body is None:
             with open(os.path.join(ROOT, "benches", "model_blocks", f"{name}.sp")) as handle:
                 body = handle.read()
@@ -62,13 +53,10 @@ class Blocks:
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(f"{title}\n.include {self.header}\n.include {self.netlist}\n{params}{rest}")
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
-            handle.write(output)
-        if result.returncode != 0 or re.search(r"(?m)^Error|failed!|(?i:timestep too small)", output):
-            raise BenchError(f"block run {name} failed; see {self.folder}/{name}.log")
-        return output
+        return ngspice.run(deck, data=data)
+
+    def table(self, name):
+        return ngspice.read_table(os.path.join(self.folder, name))
 
     # capacitor arrays
     def feedback(self):
@@ -108,8 +96,8 @@ class Blocks:
         clock_delay = (CLOCK_NS / 2 - 1.0 - (shift % CLOCK_NS)) % CLOCK_NS
         params = (f".param amp={AMP_CODE} clock_ns={CLOCK_NS}n clock_delay={clock_delay}n "
                   f"stop={stop * 1e-9:.9g}\n")
-        self.run("generator", body, params)
-        wave = table(os.path.join(self.folder, "generator.dat"))
+        self.run("generator", body, params, data=["generator.dat"])
+        wave = self.table("generator.dat")
         return generator_figures(wave, (step0 - shift) * 1e-9)
 
     # filter sections
@@ -124,8 +112,8 @@ class Blocks:
 
     # driver
     def core(self):
-        output = self.run("core_dc")
-        sweep = table(os.path.join(self.folder, "core_transfer.dat"))
+        output = self.run("core_dc", data=["core_transfer.dat"])
+        sweep = self.table("core_transfer.dat")
         inside = np.abs(sweep["vdiff"]) <= TRANSFER_SPAN + 1e-9
         fit = np.polynomial.polynomial.polyfit
         transfer = fit(sweep["vdiff"][inside], sweep["idiff"][inside], ORDER)
@@ -347,6 +335,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, whole.BenchError, measure.MeasurementError, trim.TrimError, OSError, ValueError) as error:
+    except (BenchError, whole.BenchError, ngspice.SpiceError, measure.MeasurementError, trim.TrimError, OSError,
+            ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

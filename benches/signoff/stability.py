@@ -2,10 +2,13 @@
 """Loop gain of every feedback loop: one deck a block, each with its own loop breaks."""
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from stivra import ngspice  # noqa: E402
+
 DECKS = ["scgen", "lpf", "core"]
 FIGURE = re.compile(r"^((?:pm|fc|iload)_[a-z0-9_]+) = (\S+)\s*$", re.M)
 
@@ -16,12 +19,7 @@ def run(name, header, netlist, folder):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"(?m)^Error|failed!", output):
-        raise RuntimeError(f"stability deck {name} failed; see {folder}/{name}.log")
+    output = ngspice.run(deck)
     figures = FIGURE.findall(output)
     if not figures:
         raise RuntimeError(f"stability deck {name} printed no phase margin")
@@ -42,6 +40,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (KeyError, RuntimeError, ValueError) as error:
+    except (KeyError, RuntimeError, ValueError, OSError) as error:
         print(f"stability bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,9 @@
+* control syntax error: unbalanced parenthesis
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+let twice = (v(b) * 2
+.endc
+.end
