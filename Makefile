@@ -4,8 +4,8 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/stivra_seq.sv
 
-.PHONY: all gmid rtl test seqbench signoff pending clean layout layout-png design blocks offset core-offset offset-sweep crossings \
-	flow res-noise scgen-zout datasheet zout-sweep model-records
+.PHONY: all gmid rtl test seqbench pending clean layout layout-png design blocks offset core-offset offset-sweep crossings \
+	flow res-noise scgen-zout datasheet zout-sweep model-records solver-study
 
 all: gmid rtl layout
 
@@ -26,9 +26,26 @@ seqbench:
 # every configuration in signoff/ (the locked limits files are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each on its own share of the cores, so that the
+# short ones fill the cores that the long chains of the main one leave idle.
+CORES := $(shell nproc)
+MAIN_CORES := $(shell n=$$(( $(CORES) - 3 )); [ $$n -ge 2 ] && echo $$n || echo 2)
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	rm -rf $(BUILD)/logs && mkdir -p $(BUILD)/logs
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in stivra_core) cores=1 ;; stivra_crossings) cores=2 ;; *) cores=$(MAIN_CORES) ;; esac; \
+	  signoff run $$config -j $$cores > $(BUILD)/logs/$$name.log 2>&1 & \
+	  echo "$$! $$name" >> $(BUILD)/logs/runs; \
+	done; \
+	while read pid name; do \
+	  wait $$pid || status=1; \
+	  echo "== signoff run signoff/$$name.toml"; cat $(BUILD)/logs/$$name.log; \
+	done < $(BUILD)/logs/runs; \
+	exit $$status
 
 pending:
 	@cat signoff/pending
@@ -72,6 +89,7 @@ crossings: all
 
 
 layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "make layout-png needs PYTHON_EXE, a Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/gds/stivra_core.gds doc/stivra_core_layout.png
 
 # sequencer through the stock OpenROAD flow, then STA at each corner alone
@@ -99,6 +117,12 @@ datasheet:
 zout-sweep:
 	signoff sim benches/design/datasheet.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep
 	signoff sim benches/design/design.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep-schematic
+
+# the main bench's first run under each solver setting, at three corners, extracted core
+solver-study: all
+	status=0; signoff sim benches/design/datasheet.toml solver_study -j 3 --out $(BUILD)/signoff/datasheet-solver_study || status=$$?; \
+	$(PYTHON) tools/record_design.py solver_study $(BUILD)/signoff/datasheet-solver_study doc/solver-study.md \
+	  "Solver settings of the whole-circuit transient" benches/design/datasheet.toml "on the extracted core"; exit $$status
 
 # the model's long records at three corners: full linearity, long spectra, trim over 200 draws
 model-records: all

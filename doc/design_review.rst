@@ -224,3 +224,25 @@ the run that made them; the README's results table gives the sign-off figures.
        VSS or VDD and the drawn core is extracted.
      - Row stability_lpf (at least 63.1 deg); stability_driver and stability_cm on
        the extracted core.
+   * - R26
+     - The main, model and stability benches each ran ngspice their own way, and only
+       the main bench failed on a singular matrix. A run that dropped a netlist line
+       or failed a measurement could pass in the others.
+     - Moderate
+     - One runner in the package (``python/stivra/ngspice.py``) checks every run of
+       every command bench for each kind of error that ngspice reports, and its pipe
+       mode runs the main bench's paused transients through the same check.
+     - ``tests/test_ngspice.py`` feeds it a singular matrix, a time step too small, a
+       failed measurement, a missing and a stale table, syntax errors, a failed
+       operating point, a missing vector and a paused run that fails.
+   * - R27
+     - CI took 54 minutes on 8 cores and about 330 core-minutes, so a two-core
+       machine would need near three hours against CI's two.
+     - Moderate
+     - The main bench trims in one paused run (the read-back follows the readings,
+       with the AMP code stepped where the staircase holds no charge), takes its
+       final reading 100 us after EN, and reads a tt sample's corner in the trim
+       run. Whole-circuit transients use KLU with reltol 2e-3 and a 15 ns step
+       (``make solver-study``), and the three configurations run side by side.
+     - The clean-clone CI run in the README, with its wall time, core-minutes and
+       the figures before and after.

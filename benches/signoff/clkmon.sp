@@ -40,6 +40,9 @@ XDUT vdd 0 vref ib pd rst clk lo lo lo lo
 CLP outp 0 0.3p
 CLN outn 0 0.3p
 
+* KLU: the same figures as the default solver, a quarter faster
+.options klu
+
 .control
 save v(clk_lost) v(vdd) v(xdut.xmon.timer)
 foreach lev 1 0

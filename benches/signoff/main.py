@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from stivra import measure, trim  # noqa: E402
+from stivra import measure, ngspice, trim  # noqa: E402
 
 CLOCK_HZ = 1.6e6
 F0 = CLOCK_HZ / 32
@@ -24,9 +24,25 @@ AMP_PROBE_CODE = 7
 READING = 55e-6
 SECOND_READING = READING + 2 * PERIOD + 3e-6
 SAMPLE_READING = 65e-6
-FINAL_AFTER = 150e-6
+FINAL_AFTER = 100e-6
 AGREE = 0.005
 DC_AGREE_UA = 0.05
+
+# a code change is read after one period that proves it, once the step has settled: an OFS
+# step within 3 us, an AMP step from seven codes away within 13 us at ss_cold
+SWITCH_DELAY = 0.1e-6
+AFTER_SWITCH = 2 * PERIOD + 3e-6
+AFTER_AMP_SWITCH = 2 * PERIOD + 15e-6
+
+# a run pauses at its last reading and never reaches this
+TSTOP = 1e-3
+
+# solver settings from the solver study (make solver-study): KLU gives the same waveforms as
+# the default solver, and a 15 ns step moves no figure by more than 0.17 dB, 0.0015% or
+# 0.0002 uA while it saves about a third of the time. A looser reltol moved SFDR at ff_hot
+# by 0.33 dB.
+SOLVER = ".options klu"
+TMAX = 15e-9
 
 # MIM capacitors outside the drawn core whose value carries a mismatch draw
 DRAW_PROBES = [
@@ -64,15 +80,19 @@ class BenchError(RuntimeError):
     pass
 
 
+def code_points(schedule, bit, high):
+    levels = [high if code >> bit & 1 else "0" for _, code in schedule]
+    points = [f"0 {levels[0]}"]
+    for (time, _), before, after in zip(schedule[1:], levels, levels[1:]):
+        points.append(f"{time:.9g} {before}")
+        points.append(f"{time + 2e-9:.9g} {after}")
+    return " ".join(points)
+
+
 def code_sources(name, width, schedule):
     lines = []
     for bit in range(width):
-        levels = ["{vdd}" if code >> bit & 1 else "0" for _, code in schedule]
-        points = [f"0 {levels[0]}"]
-        for (time, _), before, after in zip(schedule[1:], levels, levels[1:]):
-            points.append(f"{time:.9g} {before}")
-            points.append(f"{time + 2e-9:.9g} {after}")
-        lines.append(f"V{name}{bit} {name}{bit}_source 0 PWL({' '.join(points)})")
+        lines.append(f"V{name}{bit} {name}{bit}_source 0 PWL({code_points(schedule, bit, '{vdd}')})")
         lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} 1k")
     return "\n".join(lines)
 
@@ -115,55 +135,24 @@ class Bench:
         with open(self.trim_header, "w") as handle:
             handle.write(text)
 
+    def same_as_trim_point(self):
+        with open(self.header) as corner, open(self.trim_header) as point:
+            return corner.read() == point.read()
+
+    def vdd(self, header):
+        with open(header) as handle:
+            found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", handle.read())
+        if len(found) != 1:
+            raise BenchError(f"{header} does not set vdd exactly once")
+        return float(found[0])
+
     def run(self, name, header, stop, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None):
-        deck = os.path.join(self.folder, f"{name}.sp")
-        data = os.path.join(self.folder, f"{name}.dat")
-        pins = "\n".join([code_sources("ofs", 5, ofs_schedule), code_sources("amp", 4, [(0, amp_code)])])
-        sources = SOURCES.format(vref=self.vref, en_pwl=enable_pwl(en_stop), pins=pins, body=body)
-        probes = "\n".join(f"let draw{index} = {probe}\necho \"draw{index} $&draw{index}\""
-                           for index, probe in enumerate(DRAW_PROBES))
-        text = f"""* stivra main bench, {name}
-.include {header}
-.include {self.netlist}
-.include {os.path.join(ROOT, 'spice', 'stivra.spice')}
-.model stivra_seq_model d_cosim simulation="ivlng" sim_args=["{self.vvp}"]
-{sources}
-.control
-save {' '.join(saves)}
-tran 10n {stop:.9g} 0 10n
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {' '.join(saves)}
-{probes}
-.endc
-.end
-"""
-        with open(deck, "w") as handle:
-            handle.write(text)
-        log = os.path.join(self.folder, f"{name}.log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
-        with open(log) as handle:
-            output = handle.read()
-        if result.returncode != 0 or not os.path.exists(data):
-            raise BenchError(f"ngspice failed in {name} (exit {result.returncode}); see {log}")
-        for pattern in (r"(?m)^Error", r"(?i)timestep too small", r"(?i)singular matrix"):
-            if re.search(pattern, output):
-                raise BenchError(f"ngspice reported {pattern.strip('(?im)^')} in {name}; see {log}")
-        draws = tuple(re.findall(r"(?m)^draw\d+ (\S+)$", output))
-        if len(draws) != len(DRAW_PROBES):
-            raise BenchError(f"{name} did not report its mismatch probes; see {log}")
-        if self.draws and draws != self.draws:
-            raise BenchError(f"the mismatch draw in {name} differs from the first run of this sample")
-        self.draws = draws
-        table = np.loadtxt(data, skiprows=1)
-        with open(data) as handle:
-            names = handle.readline().split()
-        if table.ndim != 2 or table.shape[1] != len(names):
-            raise BenchError(f"{data} is not a table of {len(names)} columns")
-        wave = {key: table[:, index] for index, key in enumerate(names)}
-        wave["name"] = name
-        return wave
+        """A whole run to `stop`, with no pause."""
+        run = Run(self, name, header, ofs_schedule, amp_code, saves, body, en_stop)
+        try:
+            return run.advance(stop)
+        finally:
+            run.close()
 
     def window(self, wave, start):
         """Figures over the one period from start, which must read as the period before it."""
@@ -219,13 +208,102 @@ wrdata {data} {' '.join(saves)}
                                      start, stop)
 
 
+class Run:
+    """One whole-circuit transient in ngspice's pipe mode, paused at each reading.
+
+    The trim codes are chosen from the readings while the run waits, then the code
+    pins step and the run goes on, so that only the first reading pays for the start.
+    """
+
+    def __init__(self, bench, name, header, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None,
+                 solver=SOLVER, tmax=TMAX):
+        self.bench = bench
+        self.tmax = tmax
+        self.name = name
+        self.saves = saves
+        self.high = bench.vdd(header)
+        self.schedule = {"ofs": list(ofs_schedule), "amp": [(0, amp_code)]}
+        self.started = False
+        self.deck = os.path.join(bench.folder, f"{name}.sp")
+        self.data = os.path.join(bench.folder, f"{name}.dat")
+        self.log = os.path.join(bench.folder, f"{name}.log")
+        pins = "\n".join([code_sources("ofs", 5, self.schedule["ofs"]), code_sources("amp", 4, self.schedule["amp"])])
+        sources = SOURCES.format(vref=bench.vref, en_pwl=enable_pwl(en_stop), pins=pins, body=body)
+        text = f"""* stivra main bench, {name}
+.include {header}
+.include {bench.netlist}
+.include {os.path.join(ROOT, 'spice', 'stivra.spice')}
+.model stivra_seq_model d_cosim simulation="ivlng" sim_args=["{bench.vvp}"]
+{solver}
+{sources}
+.end
+"""
+        with open(self.deck, "w") as handle:
+            handle.write(text)
+        self.session = ngspice.Session(self.deck, self.log)
+        self.session.command(f"save {' '.join(saves)}", "set wr_singlescale", "set wr_vecnames")
+
+    def advance(self, until):
+        """Run on to `until` and return the whole record so far."""
+        self.session.command("delete all", f"stop when time > {until:.9g}",
+                             "resume" if self.started else f"tran 10n {TSTOP:.9g} 0 {self.tmax:.9g}")
+        if not self.started:
+            self.started = True
+            self.check_draws()
+        if os.path.exists(self.data):
+            os.remove(self.data)
+        self.session.command(f"wrdata {self.data} {' '.join(self.saves)}")
+        wave = ngspice.read_table(self.data)
+        if wave["time"][-1] < until:
+            raise BenchError(f"{self.name} paused at {wave['time'][-1] * 1e6:.3f} us, before {until * 1e6:.3f} us")
+        wave["name"] = self.name
+        return wave
+
+    def check_draws(self):
+        output = self.session.command(*[f"let draw{index} = {probe}\necho \"draw{index} $&draw{index}\""
+                                        for index, probe in enumerate(DRAW_PROBES)])
+        draws = tuple(re.findall(r"(?m)^draw\d+ (\S+)$", output))
+        if len(draws) != len(DRAW_PROBES):
+            raise BenchError(f"{self.name} did not report its mismatch probes; see {self.log}")
+        if self.bench.draws and draws != self.bench.draws:
+            raise BenchError(f"the mismatch draw in {self.name} differs from the first run of this sample")
+        self.bench.draws = draws
+
+    def next_zero(self, wave):
+        """The middle of the next step 0 or 16, where the staircase holds no charge on C_F.
+
+        An AMP code stepped anywhere else leaves the integrator's charge on the new C_F, and
+        the output takes more than two periods to lose the error (doc/notes/amp-step-while-running.md).
+        """
+        after = wave["time"][-1] + SWITCH_DELAY
+        start = measure.run_start(wave["time"], wave["v(xdut.rst)"])
+        return start + np.ceil((after - start) / (PERIOD / 2)) * PERIOD / 2
+
+    def switch(self, at, ofs=None, amp=None):
+        """Step the code pins at `at`, which must lie after the pause."""
+        for group, width, code in (("ofs", 5, ofs), ("amp", 4, amp)):
+            if code is None:
+                continue
+            self.schedule[group].append((at, code))
+            for bit in range(width):
+                points = code_points(self.schedule[group], bit, f"{self.high:.9g}")
+                self.session.command(f"alter @v{group}{bit}[pwl] = [ {points} ]")
+
+    def close(self):
+        self.session.close()
+
+
+def corner_figures(bench, wave, start):
+    figures = bench.window(wave, start)
+    figures["period_clocks"] = bench.period(wave, start - PERIOD, start + PERIOD)
+    figures["cm_mv"] = bench.common_mode_mv(wave, start)
+    return figures
+
+
 def corner_window(bench, name, ofs, amp, saves):
     """A corner run that records one settling period and one reading period, as a sample's does."""
     wave = bench.run(name, bench.header, SAMPLE_READING + PERIOD, [(0, ofs)], amp, saves)
-    figures = bench.window(wave, SAMPLE_READING)
-    figures["period_clocks"] = bench.period(wave, SAMPLE_READING - PERIOD, SAMPLE_READING + PERIOD)
-    figures["cm_mv"] = bench.common_mode_mv(wave, SAMPLE_READING)
-    return figures
+    return corner_figures(bench, wave, SAMPLE_READING)
 
 
 def amplitude_or_end(needed, readings):
@@ -244,34 +322,39 @@ def amplitude_or_end(needed, readings):
         return trim.AmplitudeTrim(code, needed, float("nan"), None, True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Stivra main bench")
-    parser.add_argument("--short", action="store_true",
-                        help="trim, read-back, trim point and one corner window only")
-    parser.add_argument("--ofs-ends", action="store_true",
-                        help="after the trim, the corner at OFS 0 and 31 with the trimmed AMP code")
-    args = parser.parse_args(argv)
-    bench = Bench()
-    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+def trim_chain(bench, saves):
+    """Production trim at 27 C and 1.8 V in one paused run.
 
-    # production trim at 27 C and 1.8 V: two offset readings and one amplitude reading
-    wave = bench.run("trim", bench.trim_header, SECOND_READING + PERIOD,
-                     [(0, OFFSET_CODES[0]), (READING + PERIOD, OFFSET_CODES[1])], AMP_PROBE_CODE, saves)
-    reading_a = bench.window(wave, READING)
-    reading_b = bench.window(wave, SECOND_READING)
-    ofs = trim.offset_code([(OFFSET_CODES[0], reading_a["dc_ua"]), (OFFSET_CODES[1], reading_b["dc_ua"])])
-    needed = trim.amplitude_needed(AMP_PROBE_CODE, reading_a["amp_ua"])
-    print(f"amp_code_needed = {needed:.3f}")
-    first = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"])])
+    Two offset readings and one amplitude reading, then the read-back at the chosen codes,
+    and the trim point again where the read-back moves the AMP code.
+    """
+    run = Run(bench, "trim", bench.trim_header, [(0, OFFSET_CODES[0]), (READING + PERIOD, OFFSET_CODES[1])],
+              AMP_PROBE_CODE, saves)
+    try:
+        wave = run.advance(SECOND_READING + PERIOD)
+        reading_a = bench.window(wave, READING)
+        reading_b = bench.window(wave, SECOND_READING)
+        ofs = trim.offset_code([(OFFSET_CODES[0], reading_a["dc_ua"]), (OFFSET_CODES[1], reading_b["dc_ua"])])
+        needed = trim.amplitude_needed(AMP_PROBE_CODE, reading_a["amp_ua"])
+        print(f"amp_code_needed = {needed:.3f}")
+        first = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"])])
 
-    # read-back at the trim point, and the trim point again where it moves the code
-    wave = bench.run("trim_point", bench.trim_header, READING + PERIOD, [(0, ofs)], first.code, saves)
-    point = bench.window(wave, READING)
-    amp = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"]), (first.code, point["amp_ua"])])
-    readback_ua = point["amp_ua"]
-    if amp.code != first.code:
-        wave = bench.run("trim_point_moved", bench.trim_header, READING + PERIOD, [(0, ofs)], amp.code, saves)
-        point = bench.window(wave, READING)
+        # read-back
+        at = run.next_zero(wave)
+        run.switch(at, ofs=ofs, amp=first.code)
+        start = at + AFTER_AMP_SWITCH - PERIOD
+        wave = run.advance(start + PERIOD)
+        point = bench.window(wave, start)
+        amp = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"]), (first.code, point["amp_ua"])])
+        readback_ua = point["amp_ua"]
+        if amp.code != first.code:
+            at = run.next_zero(wave)
+            run.switch(at, amp=amp.code)
+            start = at + AFTER_AMP_SWITCH - PERIOD
+            wave = run.advance(start + PERIOD)
+            point = bench.window(wave, start)
+    finally:
+        run.close()
 
     print(f"ofs_code = {ofs}")
     print(f"amp_code = {amp.code}")
@@ -282,23 +365,51 @@ def main(argv=None):
     print(f"amp_readback_ua = {readback_ua:.4f}")
     print(f"amp_trim_point_ua = {point['amp_ua']:.4f}")
     print(f"dc_trim_point_ua = {abs(point['dc_ua']):.4f}")
+    return ofs, amp, wave, start
 
-    # OFS at both ends, for the crossing runs
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stivra main bench")
+    parser.add_argument("--short", action="store_true",
+                        help="trim, read-back, trim point and one corner window only")
+    parser.add_argument("--ofs-ends", action="store_true",
+                        help="after the trim, the corner at OFS 0 and 31 with the trimmed AMP code")
+    args = parser.parse_args(argv)
+    bench = Bench()
+    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+    ofs, amp, trim_wave, trim_start = trim_chain(bench, saves)
+
+    # OFS at both ends in one run, for the crossing runs
     if args.ofs_ends:
         sfdr = {}
-        for code in (0, 31):
-            ends = corner_window(bench, f"corner_ofs{code}", code, amp.code, saves)
-            sfdr[f"sfdr_ofs{code}_db"] = ends["sfdr_db"]
-            print(f"sfdr_ofs{code}_db = {ends['sfdr_db']:.3f}")
-            print(f"amp_ofs{code}_ua = {ends['amp_ua']:.4f}")
-            print(f"cm_mean_mv = {abs(ends['cm_mv']):.3f}")
+        run = Run(bench, "corner_ofs", bench.header, [(0, 0)], amp.code, saves)
+        try:
+            start = SAMPLE_READING
+            for code in (0, 31):
+                if code:
+                    at = wave["time"][-1] + SWITCH_DELAY
+                    run.switch(at, ofs=code)
+                    start = at + AFTER_SWITCH - PERIOD
+                wave = run.advance(start + PERIOD)
+                ends = corner_figures(bench, wave, start)
+                sfdr[f"sfdr_ofs{code}_db"] = ends["sfdr_db"]
+                print(f"sfdr_ofs{code}_db = {ends['sfdr_db']:.3f}")
+                print(f"amp_ofs{code}_ua = {ends['amp_ua']:.4f}")
+                print(f"cm_mean_mv = {abs(ends['cm_mv']):.3f}")
+        finally:
+            run.close()
         print(f"sfdr_ofs_ends_db = {measure.lowest(sfdr)[1]:.3f}")
         print_changes(bench)
         return 0
 
-    # the corner: a sample's run records one period to settle and one to read
+    # the corner: a sample's run records one period to settle and one to read. Where the
+    # corner is the trim point itself (27 C and 1.8 V, as at tt), the trim run's last
+    # window is that reading already.
     if args.short or bench.sample:
-        corner = corner_window(bench, "corner", ofs, amp.code, saves)
+        if bench.same_as_trim_point():
+            corner = corner_figures(bench, trim_wave, trim_start)
+        else:
+            corner = corner_window(bench, "corner", ofs, amp.code, saves)
         print_corner(corner)
         print_changes(bench)
         return 0
@@ -310,9 +421,7 @@ def main(argv=None):
     wave = bench.run("corner", bench.header, stop_en + 2.2 * PERIOD, [(0, ofs)], amp.code, saves, en_stop=stop_en)
     time = wave["time"]
     current = wave["i(vmp)"]
-    corner = bench.window(wave, start)
-    corner["period_clocks"] = bench.period(wave, start - PERIOD, start + PERIOD)
-    corner["cm_mv"] = bench.common_mode_mv(wave, start)
+    corner = corner_figures(bench, wave, start)
     print_corner(corner)
 
     enabled, _ = measure.enable_time(time, current, F0, T_EN, 1 / CLOCK_HZ, FINAL_AFTER, 0.02, AGREE)
@@ -354,6 +463,6 @@ def print_changes(bench):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasurementError, trim.TrimError) as error:
+    except (BenchError, ngspice.SpiceError, measure.MeasurementError, trim.TrimError) as error:
         print(f"main bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -133,7 +133,7 @@ The plot shows the output impedance of OUTP at rest (OFS 15, no DC load current)
 
 ## Trim
 
-The tester trims every part at 27 C and 1.8 V with the bench load in place. It reads the DC output current at OFS codes 8 and 23 and the amplitude at AMP code 7, turns them into codes with `python3 -m stivra.trim`, reads the amplitude back at the chosen AMP code and gives that reading too. The procedure keeps the code or moves it one step where the neighbouring code is predicted nearer 50 uA. It refuses a reading pair whose DAC step is far from 0.256 uA (a swapped or garbled reading), an offset beyond the DAC, and a part where no AMP code is predicted within 2% of 50 uA. A need beyond the AMP range takes the end code where that code is predicted within 2%, and the output says so.
+The tester trims every part at 27 C and 1.8 V with the bench load in place. It reads the DC output current at OFS codes 8 and 23 and the amplitude at AMP code 7, turns them into codes with `python3 -m stivra.trim`, reads the amplitude back at the chosen AMP code and gives that reading too. OFS may change while the macro runs, but AMP should change with EN low: a new feedback capacitor takes over the integrator's charge, and a step in mid-period leaves an error of about 1% that takes more than two periods to go (the main bench steps AMP only in the middle of step 0 or 16, where no charge is held). The procedure keeps the code or moves it one step where the neighbouring code is predicted nearer 50 uA. It refuses a reading pair whose DAC step is far from 0.256 uA (a swapped or garbled reading), an offset beyond the DAC, and a part where no AMP code is predicted within 2% of 50 uA. A need beyond the AMP range takes the end code where that code is predicted within 2%, and the output says so.
 
 The Trim section of the repository's front page (Stivra) runs the procedure on the readings of the main bench at tt in the clean-clone CI run (whole circuit, extracted core). With the read-back at AMP 6 given too, the procedure keeps OFS 15 and AMP 6 (predicted 50.492 uA), and the trimmed part meets the DC and amplitude rows above.
 
