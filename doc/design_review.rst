@@ -242,7 +242,7 @@ the run that made them; the README's results table gives the sign-off figures.
      - The main bench trims in one paused run (the read-back follows the readings,
        with the AMP code stepped where the staircase holds no charge), takes its
        final reading 100 us after EN, and reads a tt sample's corner in the trim
-       run. Whole-circuit transients use KLU with reltol 2e-3 and a 15 ns step
+       run. Whole-circuit transients use KLU and a 15 ns step
        (``make solver-study``), and the three configurations run side by side.
      - The clean-clone CI run in the README, with its wall time, core-minutes and
        the figures before and after.

@@ -34,6 +34,7 @@ VAMP1 amp1 0 {vdd*(floor(amp/2)-2*floor(amp/4))}
 VAMP2 amp2 0 {vdd*(floor(amp/4)-2*floor(amp/8))}
 VAMP3 amp3 0 {vdd*floor(amp/8)}
 
+.options klu
 .tran 1n {stop} 0 2n
 .control
 save v(gen_p) v(gen_n) v(rst)

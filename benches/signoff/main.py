@@ -23,7 +23,8 @@ AMP_PROBE_CODE = 7
 # reading windows, each after one period that proves it settled
 READING = 55e-6
 SECOND_READING = READING + 2 * PERIOD + 3e-6
-SAMPLE_READING = 65e-6
+# a sample's corner run at ss_cold read within 0.002% and 0.0002 uA from 45 us on
+SAMPLE_READING = READING
 FINAL_AFTER = 100e-6
 AGREE = 0.005
 DC_AGREE_UA = 0.05

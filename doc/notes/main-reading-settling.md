@@ -13,3 +13,8 @@ reading at 65 us, whose proving period starts 21 us after RUN.
 
 Run: the main bench at tt on the schematic, with the first reading at 50 us
 (`signoff sim signoff/stivra.toml main --corner tt --samples 0`), 2026-12-23.
+
+Later, to save CPU time, the sample's corner run moved its reading to 55 us as well. At
+ss_cold a sample's corner windows read within 0.002% of amplitude and 0.0002 uA of DC of
+one another from 45 us on (the main bench at ss_cold with two samples, extracted core,
+2026-12-23), so the earlier reading moves no printed figure.
