@@ -179,6 +179,31 @@ def test_session_pauses_alters_and_resumes(deck):
     assert after == pytest.approx(before * np.exp(-4.0), rel=0.02)
 
 
+def points_by_pause(session, stops, options):
+    """Time points in each stretch of a paused run, with `options` set at each pause."""
+    counts = []
+    for index, until in enumerate(stops):
+        session.command("delete all", f"stop when time > {until:.9g}", "resume" if index else "run")
+        output = session.command("let n = length(time)", 'echo "points $&n"')
+        counts.append(int(re.search(r"(?m)^points (\d+)$", output).group(1)))
+        if index < len(options):
+            session.command(options[index])
+    return np.diff([0] + counts)
+
+
+def test_step_control_set_while_paused_holds(deck):
+    """The main bench's fine windows: tolerances set at a pause hold once the run resumes."""
+    path = deck("step_control.sp")
+    session = ngspice.Session(path, path[:-3] + ".log")
+    try:
+        coarse, fine, again = points_by_pause(session, [20e-6, 40e-6, 60e-6],
+                                              ["option trtol=1 chgtol=1e-14", "option trtol=3 chgtol=1e-13"])
+    finally:
+        session.close()
+    assert fine > 1.3 * again
+    assert fine > 1.2 * coarse
+
+
 def test_session_fails_on_an_error(deck):
     path = deck("paused.sp")
     session = ngspice.Session(path, path[:-3] + ".log")

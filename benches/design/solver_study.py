@@ -11,8 +11,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "signoff"))
 import main as whole  # noqa: E402
 from stivra import measure  # noqa: E402
 
-# name, options line, largest step; the first is the reference, and the main bench takes
-# the fastest one that stays within TOLERANCE at every corner
+# name, options line, largest step; the first is the reference. A run keeps its largest step
+# throughout, but its tolerances can change while it is paused: the main bench steps with the
+# fastest 15 ns setting whose amplitude and DC stay within TOLERANCE at every corner, and with
+# the fastest one that stays within all of it over each window that gives SFDR
 SETTINGS = [
     ("default", "", 10e-9),
     ("klu", ".options klu", 10e-9),
@@ -20,6 +22,18 @@ SETTINGS = [
     ("klu_reltol2", ".options klu reltol=2e-3", 10e-9),
     ("klu_reltol2_tmax15", ".options klu reltol=2e-3", 15e-9),
     ("klu_reltol5", ".options klu reltol=5e-3", 10e-9),
+    # ngspice tightens the truncation tolerance to 1 where XSPICE devices are present (the
+    # sequencer's d_cosim); xtrtol sets it back. chgtol is the floor of the charge tolerance,
+    # which loosens the step control only on nodes of less than about 50 fF
+    ("klu_tmax15_xtrtol3", ".options klu xtrtol=3", 15e-9),
+    ("klu_tmax15_xtrtol7", ".options klu xtrtol=7", 15e-9),
+    ("klu_tmax15_chgtol13", ".options klu chgtol=1e-13", 15e-9),
+    ("klu_tmax15_xtrtol3_chgtol13", ".options klu xtrtol=3 chgtol=1e-13", 15e-9),
+    ("klu_tmax20_xtrtol3_chgtol13", ".options klu xtrtol=3 chgtol=1e-13", 20e-9),
+    # candidates for the coarse steps, which read amplitude and DC only
+    ("klu_tmax15_xtrtol7_chgtol13", ".options klu xtrtol=7 chgtol=1e-13", 15e-9),
+    ("klu_tmax15_xtrtol3_chgtol12", ".options klu xtrtol=3 chgtol=1e-12", 15e-9),
+    ("klu_tmax15_xtrtol3_chgtol13_reltol2", ".options klu xtrtol=3 chgtol=1e-13 reltol=2e-3", 15e-9),
 ]
 
 # the bench's own tolerance for a figure that a change must not move

@@ -41,8 +41,16 @@ TSTOP = 1e-3
 # solver settings from the solver study (make solver-study): KLU gives the same waveforms as
 # the default solver, and a 15 ns step moves no figure by more than 0.17 dB, 0.0015% or
 # 0.0002 uA while it saves about a third of the time. A looser reltol moved SFDR at ff_hot
-# by 0.33 dB.
-SOLVER = ".options klu"
+# by 0.33 dB. ngspice holds the truncation tolerance at 1 while the sequencer's d_cosim is in
+# the deck; setting it back to 3 (xtrtol) and raising the charge floor (chgtol) saves about
+# half of what is left and reads amplitude and DC within 0.011% and 0.0008 uA, but moved
+# SFDR by up to 0.29 dB. So a run steps coarse, and fine (trtol 1, chgtol 1e-14, as KLU
+# alone) from half a period before each window that gives SFDR to its end: at tt that window
+# then reads the same to 0.001 dB as a run that is fine all through (doc/notes/main-solver-tolerance.md).
+SOLVER = ".options klu xtrtol=3 chgtol=1e-13"
+COARSE = "option trtol=3 chgtol=1e-13"
+FINE = "option trtol=1 chgtol=1e-14"
+FINE_BEFORE = PERIOD / 2
 TMAX = 15e-9
 
 # MIM capacitors outside the drawn core whose value carries a mismatch draw
@@ -147,11 +155,12 @@ class Bench:
             raise BenchError(f"{header} does not set vdd exactly once")
         return float(found[0])
 
-    def run(self, name, header, stop, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None):
-        """A whole run to `stop`, with no pause."""
+    def run(self, name, header, stop, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None,
+            fine=None):
+        """A whole run to `stop`, with no pause but for the fine steps."""
         run = Run(self, name, header, ofs_schedule, amp_code, saves, body, en_stop)
         try:
-            return run.advance(stop)
+            return run.advance(stop, fine)
         finally:
             run.close()
 
@@ -219,23 +228,26 @@ class Run:
     def __init__(self, bench, name, header, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None,
                  solver=SOLVER, tmax=TMAX):
         self.bench = bench
-        self.tmax = tmax
         self.name = name
         self.saves = saves
         self.high = bench.vdd(header)
         self.schedule = {"ofs": list(ofs_schedule), "amp": [(0, amp_code)]}
         self.started = False
+        self.time = 0.0
         self.deck = os.path.join(bench.folder, f"{name}.sp")
         self.data = os.path.join(bench.folder, f"{name}.dat")
         self.log = os.path.join(bench.folder, f"{name}.log")
         pins = "\n".join([code_sources("ofs", 5, self.schedule["ofs"]), code_sources("amp", 4, self.schedule["amp"])])
         sources = SOURCES.format(vref=bench.vref, en_pwl=enable_pwl(en_stop), pins=pins, body=body)
+        # the deck's own .tran, started with run, so that an option set while paused holds
+        # when the run resumes (a tran command runs a copy of the options)
         text = f"""* stivra main bench, {name}
 .include {header}
 .include {bench.netlist}
 .include {os.path.join(ROOT, 'spice', 'stivra.spice')}
 .model stivra_seq_model d_cosim simulation="ivlng" sim_args=["{bench.vvp}"]
 {solver}
+.tran 10n {TSTOP:.9g} 0 {tmax:.9g}
 {sources}
 .end
 """
@@ -244,13 +256,18 @@ class Run:
         self.session = ngspice.Session(self.deck, self.log)
         self.session.command(f"save {' '.join(saves)}", "set wr_singlescale", "set wr_vecnames")
 
-    def advance(self, until):
-        """Run on to `until` and return the whole record so far."""
-        self.session.command("delete all", f"stop when time > {until:.9g}",
-                             "resume" if self.started else f"tran 10n {TSTOP:.9g} 0 {self.tmax:.9g}")
-        if not self.started:
-            self.started = True
-            self.check_draws()
+    def advance(self, until, fine=None):
+        """Run on to `until` and return the whole record so far.
+
+        `fine` is the start of a window that gives SFDR, read up to `until`: the run steps
+        fine from half a period before it, then coarse again once paused.
+        """
+        if fine is not None:
+            self._go(fine - FINE_BEFORE)
+            self.session.command(FINE)
+        self._go(until)
+        if fine is not None:
+            self.session.command(COARSE)
         if os.path.exists(self.data):
             os.remove(self.data)
         self.session.command(f"wrdata {self.data} {' '.join(self.saves)}")
@@ -259,6 +276,15 @@ class Run:
             raise BenchError(f"{self.name} paused at {wave['time'][-1] * 1e6:.3f} us, before {until * 1e6:.3f} us")
         wave["name"] = self.name
         return wave
+
+    def _go(self, until):
+        if self.started and until < self.time:
+            raise BenchError(f"{self.name}: asked to run to {until * 1e6:.3f} us, but it is at {self.time * 1e6:.3f} us")
+        self.session.command("delete all", f"stop when time > {until:.9g}", "resume" if self.started else "run")
+        if not self.started:
+            self.started = True
+            self.check_draws()
+        self.time = until
 
     def check_draws(self):
         output = self.session.command(*[f"let draw{index} = {probe}\necho \"draw{index} $&draw{index}\""
@@ -303,7 +329,7 @@ def corner_figures(bench, wave, start):
 
 def corner_window(bench, name, ofs, amp, saves):
     """A corner run that records one settling period and one reading period, as a sample's does."""
-    wave = bench.run(name, bench.header, SAMPLE_READING + PERIOD, [(0, ofs)], amp, saves)
+    wave = bench.run(name, bench.header, SAMPLE_READING + PERIOD, [(0, ofs)], amp, saves, fine=SAMPLE_READING)
     return corner_figures(bench, wave, SAMPLE_READING)
 
 
@@ -323,11 +349,12 @@ def amplitude_or_end(needed, readings):
         return trim.AmplitudeTrim(code, needed, float("nan"), None, True)
 
 
-def trim_chain(bench, saves):
+def trim_chain(bench, saves, corner_too):
     """Production trim at 27 C and 1.8 V in one paused run.
 
     Two offset readings and one amplitude reading, then the read-back at the chosen codes,
-    and the trim point again where the read-back moves the AMP code.
+    and the trim point again where the read-back moves the AMP code. With `corner_too` the
+    trim point is also the corner's reading, and steps fine for its SFDR.
     """
     run = Run(bench, "trim", bench.trim_header, [(0, OFFSET_CODES[0]), (READING + PERIOD, OFFSET_CODES[1])],
               AMP_PROBE_CODE, saves)
@@ -344,7 +371,7 @@ def trim_chain(bench, saves):
         at = run.next_zero(wave)
         run.switch(at, ofs=ofs, amp=first.code)
         start = at + AFTER_AMP_SWITCH - PERIOD
-        wave = run.advance(start + PERIOD)
+        wave = run.advance(start + PERIOD, start if corner_too else None)
         point = bench.window(wave, start)
         amp = amplitude_or_end(needed, [(AMP_PROBE_CODE, reading_a["amp_ua"]), (first.code, point["amp_ua"])])
         readback_ua = point["amp_ua"]
@@ -352,7 +379,7 @@ def trim_chain(bench, saves):
             at = run.next_zero(wave)
             run.switch(at, amp=amp.code)
             start = at + AFTER_AMP_SWITCH - PERIOD
-            wave = run.advance(start + PERIOD)
+            wave = run.advance(start + PERIOD, start if corner_too else None)
             point = bench.window(wave, start)
     finally:
         run.close()
@@ -378,7 +405,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     bench = Bench()
     saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
-    ofs, amp, trim_wave, trim_start = trim_chain(bench, saves)
+    corner_in_trim = (args.short or bench.sample) and bench.same_as_trim_point()
+    ofs, amp, trim_wave, trim_start = trim_chain(bench, saves, corner_in_trim)
 
     # OFS at both ends in one run, for the crossing runs
     if args.ofs_ends:
@@ -391,7 +419,7 @@ def main(argv=None):
                     at = wave["time"][-1] + SWITCH_DELAY
                     run.switch(at, ofs=code)
                     start = at + AFTER_SWITCH - PERIOD
-                wave = run.advance(start + PERIOD)
+                wave = run.advance(start + PERIOD, start)
                 ends = corner_figures(bench, wave, start)
                 sfdr[f"sfdr_ofs{code}_db"] = ends["sfdr_db"]
                 print(f"sfdr_ofs{code}_db = {ends['sfdr_db']:.3f}")
@@ -407,7 +435,7 @@ def main(argv=None):
     # corner is the trim point itself (27 C and 1.8 V, as at tt), the trim run's last
     # window is that reading already.
     if args.short or bench.sample:
-        if bench.same_as_trim_point():
+        if corner_in_trim:
             corner = corner_figures(bench, trim_wave, trim_start)
         else:
             corner = corner_window(bench, "corner", ofs, amp.code, saves)
@@ -419,7 +447,12 @@ def main(argv=None):
     final_start = T_EN + FINAL_AFTER
     start = final_start + PERIOD
     stop_en = start + PERIOD + 0.3e-6
-    wave = bench.run("corner", bench.header, stop_en + 2.2 * PERIOD, [(0, ofs)], amp.code, saves, en_stop=stop_en)
+    run = Run(bench, "corner", bench.header, [(0, ofs)], amp.code, saves, en_stop=stop_en)
+    try:
+        run.advance(start + PERIOD, start)
+        wave = run.advance(stop_en + 2.2 * PERIOD)
+    finally:
+        run.close()
     time = wave["time"]
     current = wave["i(vmp)"]
     corner = corner_figures(bench, wave, start)

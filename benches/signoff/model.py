@@ -306,7 +306,7 @@ def main(argv=None):
     bench = whole.Bench()
     saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
     began = time.monotonic()
-    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, saves)
+    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, saves, fine=start)
     transistor_s = time.monotonic() - began
     circuit = bench.window(wave, start)
     transistor_amplitudes = measure.harmonics(wave["time"], wave["i(vmp)"], whole.F0, start, 1, 9)

@@ -27,12 +27,14 @@ CBN mid_n body 10n
 * body held at 0.9 V so that each output sees a level
 VBODY body 0 0.9
 
-* KLU runs a quarter faster, and at tt it read i_off_na within 0.006 nA of the default solver
-.options klu
+* KLU runs a quarter faster, and at tt it read i_off_na within 0.006 nA of the default solver.
+* xtrtol=3, chgtol=1e-13 and a 15 ns step read 2.354 nA at tt against 2.355 nA with KLU
+* alone, in 0.57 of the time. They move SFDR (make solver-study), which this bench doesn't read
+.options klu xtrtol=3 chgtol=1e-13
 
 .control
 save i(vmp) i(vmn) v(xdut.pd)
-tran 10n 82u 0 10n
+tran 10n 82u 0 15n
 meas tran pd_idle find v(xdut.pd) at=70u
 * read with VREF present, then at 0 V
 meas tran p_vref find i(vmp) at=70u

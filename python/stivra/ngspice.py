@@ -1,4 +1,4 @@
-"""ngspice batch runs and their failure checks, shared by the command benches."""
+"""ngspice batch and pipe-mode runs and their failure checks, shared by the command benches."""
 import itertools
 import os
 import re

@@ -1,19 +1,4 @@
-Stivra core stability: driver, reference and common-mode loops
-
-* Every copy of the core holds the same operating point. The driver and reference loops
-* are measured by their amplifier's input difference: with the AC stimulus on one input
-* gate, T = v(-)/(v(+) - v(-)), which is the return ratio broken at that gate, because
-* a gate carries no current. The common-mode loop is broken at the gate line nc of the
-* correction devices by a 1 F capacitor, which keeps the DC point, and T = Z_open/Z_closed - 1
-* for a common-mode test current into both outputs.
-* The subcircuit loops holds the six copies that measure the driver and common-mode loops.
-* It is placed once at rest (OFS 15) and four times with a DC differential input, through
-* the bench's 1 kOhm input resistors, that sets the load current to +50 and -50 uA at OFS 0
-* and 31, so each output PMOS sits near one end of its swing (30 or 130 uA). The input starts
-* at +/-0.25 V and is corrected once from a first operating point, so the currents do not
-* depend on R_S or the DAC. The reference loop is measured at rest only, which makes 31
-* copies of the core in one circuit. pm_driver_deg and pm_cm_deg are printed at rest and
-* then as the worst of the swing.
+* Stivra core stability: driver, reference and common-mode loops, at rest and at both ends of the swing
 
 .param vd_hi0=0.25 vd_lo0=-0.25 vd_hi31=0.25 vd_lo31=-0.25
 
@@ -57,6 +42,7 @@ ITFN 0 on_f DC 0 AC 1
 XFO vdd pd ofs0 ofs1 ofs2 ofs3 ofs4 dp_fo dp_fo dn_fo dn_fo op_fo on_fo b_fo swing vd={vd}
 ITFOP 0 op_fo DC 0 AC 1
 ITFON 0 on_fo DC 0 AC 1
+* 1 F on nc breaks the common-mode loop and keeps the DC point
 CBREAKFO xfo.xdut.nc 0 1
 XC vdd pd ofs0 ofs1 ofs2 ofs3 ofs4 dp_c dp_c dn_c dn_c op_c on_c b_c swing vd={vd}
 ITCP 0 op_c DC 0 AC 1
@@ -69,7 +55,8 @@ CBCO b_co 0 100p
 CBREAKCO xco.xdut.nc 0 1
 .ends
 
-* at rest, the reference amplifier, then +50 and -50 uA at OFS 0 and 31
+* at rest, the reference amplifier, then +50 and -50 uA at OFS 0 and 31:
+* each output PMOS near one end of its swing (30 or 130 uA); 31 copies of the core in all
 XREST vdd pd hi hi hi hi 0 loops
 XREF vdd pd hi hi hi hi 0 dp_ref dp_ref dn_ref dn_ref op_ref on_ref b_ref swing acref=1
 XH0 vdd pd 0 0 0 0 0 loops vd={vd_hi0}
@@ -87,7 +74,8 @@ foreach case $cases
 end
 save v(xref.vref) v(xref.xdut.ref)
 
-* DC input for +50 and -50 uA: one linear correction at each OFS code
+* DC input for +50 and -50 uA: one linear correction at each OFS code, so the currents
+* do not depend on R_S or the DAC
 op
 let g0 = (v(xh0.op_p) - v(xh0.on_p) - v(xl0.op_p) + v(xl0.on_p)) / 2400 / 0.5
 let g31 = (v(xh31.op_p) - v(xh31.on_p) - v(xl31.op_p) + v(xl31.on_p)) / 2400 / 0.5
@@ -115,7 +103,8 @@ echo "iload_minus_ofs31_ua = $&load_l31"
 
 ac dec 40 1k 1g
 
-* loop gain of each copy
+* loop gain of each copy: T = v(-)/(v(+) - v(-)), broken at a gate, which carries no current;
+* common mode T = Z_open/Z_closed - 1
 * Every measure gets its own name, because a failed one would keep the value of the copy before it.
 foreach case $cases
   let t_p_{$case} = v(x{$case}.xp.xdut.a)/(v(x{$case}.xp.inp) - v(x{$case}.xp.xdut.a))

@@ -1,10 +1,4 @@
-* lpf_stab: differential and common-mode loop gain of both stivra_lpf sections
-
-* Each loop is opened between the op-amp outputs and everything they drive by a 0 V series
-* probe and a 0 A shunt probe (Tian), so the operating point stays exactly as in use.
-* Eight copies of the cascade each carry one injection, and one ac run serves them all.
-* The section that stays closed is a plain stivra_lpf instance, which also makes the
-* testbench load the cell file that defines stivra_lpf_opamp and stivra_lpf_rc.
+* stivra_lpf loops: differential and common-mode loop gain of both sections
 
 vsup VDD 0 {vdd}
 vref VREF_SRC 0 {vref}
@@ -21,6 +15,7 @@ ibias2 IB2 0 10u
 rinp SRCP INP 1k
 rinn SRCN INN 1k
 xamp1 VDD 0 IB1 PD VREF CMS1 SUMP1 SUMN1 DRIVEN DRIVEP stivra_lpf_opamp
+* Tian probes: 0 V in series and 0 A shunt, so the operating point stays as in use
 vprobep MIDP DRIVEP dc 0 ac {vp}
 vproben MIDN DRIVEN dc 0 ac {vn}
 iprobep 0 MIDP dc 0 ac {ip}
