@@ -26,10 +26,11 @@ seqbench:
 # every configuration in signoff/ (the locked limits files are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, each on its own share of the cores, so that the
-# short ones fill the cores that the long chains of the main one leave idle.
+# The configurations run side by side. The short ones take one and two cores and the main
+# one takes them all, as it runs on alone after them and its planted faults run one corner at
+# a time at its end; the kernel shares the cores while all three run.
 CORES := $(shell nproc)
-MAIN_CORES := $(shell n=$$(( $(CORES) - 3 )); [ $$n -ge 2 ] && echo $$n || echo 2)
+MAIN_CORES := $(CORES)
 
 test: all
 	$(PYTHON) -m pytest -q tests

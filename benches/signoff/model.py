@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stivra model bench: block simulations set the model's parameters, then model against transistors."""
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -262,8 +263,34 @@ def main(argv=None):
         raise BenchError(f"{missing} is not set: run this bench through signoff") from None
     blocks = Blocks(folder, header, netlist)
     model = Model(folder)
+    start = whole.READING
+    if args.blocks_only:
+        block_runs(blocks, model, folder)
+        return 0
 
-    # block simulations
+    # the transistors at the same corner and codes run beside the block runs, in a folder of
+    # their own, as they need nothing from them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(transistor_run, header, os.path.join(folder, "transistors"), start)
+        params = block_runs(blocks, model, folder)
+        wave, circuit, transistor_s = transistors.result()
+    transistor_amplitudes = measure.harmonics(wave["time"], wave["i(vmp)"], whole.F0, start, 1, 9)
+    return compare(model, params, start, circuit, transistor_amplitudes, transistor_s)
+
+
+def transistor_run(header, folder, start):
+    """The whole circuit, with the window at `start`."""
+    os.makedirs(folder, exist_ok=True)
+    bench = whole.Bench()
+    bench.folder = folder
+    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+    began = time.monotonic()
+    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, saves, fine=start)
+    return wave, bench.window(wave, start), time.monotonic() - began
+
+
+def block_runs(blocks, model, folder):
+    """The block simulations, and the model's parameter file written from them."""
     lines = os.path.join(folder, "lines.txt")
     model.run("lines", CLOCK_NS, 0, 70, lines=lines)
     feedback, unit = blocks.feedback()
@@ -282,11 +309,11 @@ def main(argv=None):
     print(f"lpf2_pole_khz = {lpf[1][1] * 1e-3:.3f}")
     print(f"loop_ns = {driver['loop_ns']:.3f}")
     print(f"dac_step_ua = {driver['dac_step_a'] * 1e6:.5f}")
-    if args.blocks_only:
-        return 0
+    return params
 
+
+def compare(model, params, start, circuit, transistor_amplitudes, transistor_s):
     # model at 50 kHz: the transistors' window, then eight periods for THD
-    start = whole.READING
     record, model_s = model.run("model_50k", CLOCK_NS, start * 1e6 - 1, start * 1e6 + 8 * 20 + 1, params)
     model_amplitudes = spectrum(record, whole.F0, start, 1)
     model_sfdr = measure.sfdr_db(model_amplitudes)
@@ -301,15 +328,6 @@ def main(argv=None):
     record_10k, _ = model.run("model_10k", clock_10k, 249, 250 + 8 * 100 + 1, params, amp=amp_10k)
     at_10k = spectrum(record_10k, 10e3, 250e-6, 8)
     sfdr_10k = measure.sfdr_db(at_10k)
-
-    # transistors at the same corner and codes
-    bench = whole.Bench()
-    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
-    began = time.monotonic()
-    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, saves, fine=start)
-    transistor_s = time.monotonic() - began
-    circuit = bench.window(wave, start)
-    transistor_amplitudes = measure.harmonics(wave["time"], wave["i(vmp)"], whole.F0, start, 1, 9)
 
     print(f"sfdr_model_db = {model_sfdr:.3f}")
     print(f"sfdr_transistor_db = {circuit['sfdr_db']:.3f}")
