@@ -242,7 +242,11 @@ the run that made them; the README's results table gives the sign-off figures.
      - The main bench trims in one paused run (the read-back follows the readings,
        with the AMP code stepped where the staircase holds no charge), takes its
        final reading 100 us after EN, and reads a tt sample's corner in the trim
-       run. Whole-circuit transients use KLU and a 15 ns step
-       (``make solver-study``), and the three configurations run side by side.
+       run. Whole-circuit transients use KLU and a 15 ns step, and step coarse
+       (xtrtol 3, chgtol 1e-13) but for half a period before and over each window
+       that gives SFDR (``make solver-study``). The model bench runs its
+       transistors beside its block runs, and the three configurations run side
+       by side.
      - The clean-clone CI run in the README, with its wall time, core-minutes and
-       the figures before and after.
+       the figures before and after; ``tests/test_ngspice.py`` checks that step
+       control set while a run is paused holds once it resumes.

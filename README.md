@@ -32,10 +32,9 @@ and the index page of `doc/` lists the other documents.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-23 (commit 4340905). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+2026-12-24 (commit 417041b). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
 31 of its rows met, its three stretch rows within their limits too, and its three planted
-faults caught,
-`signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
+faults caught, `signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
 SIGNOFF OPEN with its two amplitude rows unmet, recorded as out of reach and listed in
 `signoff/pending`. The core is the extracted layout in every bench that holds it. The bias, generator,
 filters and buffers are schematics, and the sequencer is co-simulated in Icarus. The main
@@ -48,27 +47,27 @@ Every other figure comes from transistors.
 | Row | Limit | tt | ss_cold | ff_hot | Samples (18) |
 |---|---|---|---|---|---|
 | Output period (function, function_tt) | 31.99 to 32.01 clocks | 32.000 | 32.000 | 32.000 | |
-| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 63.7 | 61.4 | 64.7 | 59.3 to 64.6 |
-| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.115 | 0.147 | 0.020 to 0.183 |
-| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 50.49 | 49.48 | 50.27 | 49.31 to 50.46 |
+| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 63.6 | 61.3 | 64.6 | 59.4 to 64.6 |
+| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.115 | 0.147 | 0.019 to 0.183 |
+| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 50.49 | 49.48 | 50.27 | 49.30 to 50.46 |
 | Amplitude at the corner (amplitude) | 46 to 54 uA | 50.49 | 51.18 | 48.29 | 48.10 to 51.37 |
-| Chosen codes OFS / AMP (needed AMP code) | | 15 / 6 (6.44) | 15 / 0 (-0.30) | 15 / 15 (15.15) | OFS 11 to 17 |
+| Chosen codes OFS / AMP (needed AMP code) | | 15 / 6 (6.43) | 15 / 0 (-0.30) | 15 / 15 (15.15) | OFS 11 to 17 |
 | Output impedance of each side, extracted (output_impedance) | at least 1 MOhm | 1.69 | 1.28 | 1.35 | |
 | Enable to amplitude within 2% (enable_time) | at most 100 us | 42.5 | 46.9 | 42.5 | |
 | Supply current (supply_current) | at most 850 uA at tt | 656 | 515 | 872 | |
-| Current out of an output with EN low (disabled_current) | at most 10 nA | 2.36 | 2.13 | 1.97 | |
-| Phase margin, generator (stability_scgen) | at least 45 deg | 60.2 | 60.0 | 63.3 | |
-| Phase margin, filters (stability_lpf) | at least 45 deg | 66.6 | 68.5 | 63.1 | |
+| Current out of an output with EN low (disabled_current) | at most 10 nA | 2.35 | 2.14 | 1.97 | |
+| Phase margin, generator (stability_scgen) | at least 45 deg | 60.1 | 60.0 | 63.3 | |
+| Phase margin, filters (stability_lpf) | at least 45 deg | 66.5 | 68.5 | 63.1 | |
 | Phase margin, driver and reference (stability_driver) | at least 45 deg | 60.8 | 61.6 | 60.8 | |
-| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.2 | 67.2 | 65.9 | |
+| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.1 | 67.2 | 65.9 | |
 | Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
-| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.62 | 0.66 | 0.58 | |
+| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.68 | 0.59 | 0.59 | |
 | SFDR at 10 kHz, model, stretch (sfdr_10k) | at least 50 dB | 61.7 | 56.5 | 61.3 | |
 | THD over harmonics 2 to 33, model, stretch (thd_50k) | at most 0.1% | 0.073 | 0.064 | 0.0995 | |
 | Sequencer testbench failures, unknown outputs after reset (sequencer_bench, sequencer_reset) | 0, 0 | 0, 0 | | | |
 | Routing violations of the sequencer, stock flow (sequencer_route) | 0 | 0 | | | |
 | Worst setup and hold slack at slow and fast, 5% derate (sequencer_slack) | at least 0 ns | 0.209 | | | |
-| Average current of a whole burst, enable to power-down, project (burst_charge) | at most 0.5 uA | 0.140 | 0.124 | 0.159 | |
+| Average current of a whole burst, enable to power-down, project (burst_charge) | at most 0.5 uA | 0.144 | 0.128 | 0.164 | |
 | Supply at which the power-on reset lets go, 1 ms ramp, project (power_on_reset) | 1.0 to 1.55 V | 1.21 | 1.34 | 1.05 | |
 | Clock-loss timeout, project (clock_monitor_timeout) | 3 to 8 us | 5.35 | 7.36 | 3.76 | |
 | Settled bias current after each start-up case, project (bias_current) | 5 to 20 uA | 9.86 | 6.99 | 14.39 | |
@@ -77,6 +76,39 @@ Every other figure comes from transistors.
 | Routed netlist on the sequencer testbench: failures, unknown outputs, project (sequencer_gate_bench, sequencer_gate_reset) | 0, 0 | 0, 0 | | | |
 | SFDR at 50 kHz, model, project (model_sfdr_50k) | at least 50 dB | 64.6 | 65.0 | 62.5 | |
 | Output current noise, 10 Hz to 1 kHz either side of 50 kHz, estimate, project, stretch (noise_band) | at most 35 nA | 3.35 | 2.79 | 4.04 | |
+
+### Run time, and the figures before and after
+
+The CI run above took 22 min 49 s on 8 cores, and its children used 8484 s of user and
+125 s of system time (`/usr/bin/time -v` around `.ci/run`): 143.5 core-minutes. The
+clean-clone run of commit 4340905 took 53 minutes, and about 330 core-minutes by the load
+average summed over the run; it was not timed with `/usr/bin/time`. The running page in
+`doc/` says where the time goes. Against that run, the figures that the changes could move
+read as below, before from the datasheet's tables (four digits) and this README at commit
+4340905. Every other row reads the same as in the datasheet's tables of both runs.
+
+| Figure | Corner | Before (4340905) | After (417041b) | Allowed move |
+|---|---|---|---|---|
+| SFDR (dB) | tt, ss_cold, ff_hot | 63.75, 61.37, 64.66 | 63.63, 61.34, 64.55 | 0.2 dB |
+| SFDR over the 18 samples (dB) | | 59.3 to 64.6 | 59.38 to 64.65 | 0.2 dB |
+| SFDR at OFS 0 and 31 (dB) | ss_cold, slow_hot | 61.18, 58.92 | 61.17, 58.89 | 0.2 dB |
+| Model against transistors (dB) | tt, ss_cold, ff_hot | 0.62, 0.66, 0.58 | 0.68, 0.59, 0.59 | 0.2 dB of SFDR |
+| DC after trim (uA) | tt, ss_cold, ff_hot | 0.1289, 0.115, 0.1465 | 0.1291, 0.1154, 0.1465 | 0.01 uA |
+| DC after trim over the 18 samples (uA) | | 0.0196 to 0.1826 | 0.0186 to 0.1826 | 0.01 uA |
+| Average current of a burst (uA) | tt, ss_cold, ff_hot | 0.1396, 0.124, 0.1588 | 0.1440, 0.1279, 0.1641 | 0.01 uA |
+| Amplitude at 27 C and 1.8 V (uA) | tt, ss_cold, ff_hot | 50.49, 49.48, 50.27 | 50.49, 49.48, 50.27 | 0.05% |
+| Amplitude at 27 C and 1.8 V over the 18 samples (uA) | | 49.31 to 50.46 | 49.30 to 50.46 | 0.05% |
+| Amplitude at the corner (uA) | tt, ss_cold, ff_hot | 50.49, 51.18, 48.29 | 50.49, 51.18, 48.29 | 0.05% |
+| Trim readings at tt: DC at OFS 8 and 23, amplitude at AMP 7 and 6 (uA) | tt | -1.9395, 1.9399, 49.2374, 50.4921 | -1.9388, 1.9399, 49.2335, 50.4883 | 0.01 uA, 0.05% |
+| Supply current (uA) | tt, ss_cold, ff_hot | 655.8, 515, 872 | 655.8, 514.8, 872.2 | 0.5% |
+| Current out of an output with EN low (nA) | tt, ss_cold, ff_hot | 2.36, 2.13, 1.97 | 2.354, 2.142, 1.969 | |
+| AMP code asked for, passive crossings, lowest and highest | | -0.782, 15.61 | -0.778, 15.60 | |
+| Amplitude at 27 C and 1.8 V, passive crossings, lowest and highest (uA) | | 48.68, 50.79 | 48.69, 50.78 | 0.05% |
+
+The corner run now takes its final reading from 100 us after EN and lets EN fall after it,
+so the burst is shorter than in the run of commit 4340905 and its average spreads the
+start-up's charge over less time. With KLU alone and no coarse steps the main bench at tt
+read 0.1443 uA (`signoff sim signoff/stivra.toml main --corner tt --samples 0`, 2026-12-23).
 
 ## Pins
 
@@ -100,15 +132,15 @@ The tester reads the DC output current at two OFS codes and the amplitude at AMP
 readings below are those of the main bench at tt in the CI run above (extracted core):
 
 ```
-PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9395 --offset 23:1.9399 --amplitude 7:49.2374
+PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9388 --offset 23:1.9399 --amplitude 7:49.2335
 ofs = 15
 amp = 6
-amp_code_needed = 6.436
-amp_predicted_ua = 50.605
+amp_code_needed = 6.433
+amp_predicted_ua = 50.601
 read back the amplitude at code 6 and give it as a second --amplitude
 ```
 
-With the read-back given as a second `--amplitude 6:50.4921`, the procedure keeps code 6
+With the read-back given as a second `--amplitude 6:50.4883`, the procedure keeps code 6
 or moves one step where the neighbour is predicted nearer 50 uA. The datasheet's Trim
 section describes what the procedure refuses.
 

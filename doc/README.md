@@ -18,7 +18,8 @@ The datasheet is the place to start. It gives every figure with the run that mad
 | [Untrimmed offset of the generator and the filters](block-offset.md) | the block offsets over 30 mismatch samples against their share of the offset budget |
 | [Core offset before trim](core-offset.md) | the record of the core's offset by device and over 40 mismatch samples |
 | [Untrimmed offset of the whole circuit](offset-sweep.md) | the record of the whole circuit's offset over 50 mismatch samples |
+| [Solver settings of the whole-circuit transient](solver-study.md) | the record of the solver study: each setting's figures and time against the default solver at three corners, behind the main bench's step control |
 | [Design notes](notes/) | notes on design failures, each with its cause and what was changed |
 | [Attempt records](attempts/) | the three recorded attempts at the amplitude trim span at the passive crossings |
 
-The five records are written by their make targets, and the next run of a target rewrites its record. The plots of the datasheet are in `plots/` and are drawn by `make datasheet`.
+The six records are written by their make targets, and the next run of a target rewrites its record. The plots of the datasheet are in `plots/` and are drawn by `make datasheet`.

@@ -32,7 +32,7 @@ The needed code is the unclipped code that the reading at AMP code 7 asks for, f
 
 The trim procedure refuses the fast_rc_high part, because code 0 is predicted at 48.74 uA, outside 2% of 50 uA. The need spans 1.562 between the two extreme crossings against the window's 1.542 between codes -0.5 and 15.5, and the passives alone account for about 1.56 (see the note on the amplitude trim span). This is unmet, and the rows amplitude_code_crossings and amplitude_trim_point_crossings will fail at fast_rc_high and at the code of slow_rc_low until it is closed.
 
-With the drawn core extracted, `signoff run signoff/stivra_crossings.toml` (2026-12-23, the configuration that CI runs) reads the needed codes -0.78, 15.61, 1.94 and 13.22 and trim-point amplitudes of 48.68 (refused part, read at code 0), 50.79, 49.85 and 50.39 uA at fast_rc_high, slow_rc_low, typical_r_high_c_low and typical_r_low_c_high. The SFDR at OFS 0 and 31 is 61.15 dB at ss_cold and 58.92 dB at slow_hot (row sfdr_ofs_ends). The two amplitude rows stand in `signoff/pending` as out of reach after three recorded attempts, which the attempt records "Amplitude trim at the passive crossings, attempt 1" to "attempt 3" describe.
+With the drawn core extracted, `signoff run signoff/stivra_crossings.toml` in the CI run of commit 417041b (2026-12-24) reads the needed codes -0.78, 15.60, 1.94 and 13.22 and trim-point amplitudes of 48.69 (refused part, read at code 0), 50.78, 49.85 and 50.39 uA at fast_rc_high, slow_rc_low, typical_r_high_c_low and typical_r_low_c_high. The SFDR at OFS 0 and 31 is 61.17 dB at ss_cold and 58.89 dB at slow_hot (row sfdr_ofs_ends). The two amplitude rows stand in `signoff/pending` as out of reach after three recorded attempts, which the attempt records "Amplitude trim at the passive crossings, attempt 1" to "attempt 3" describe.
 
 Note that the supply current follows the resistors closely (560 uA with resistors high and 807 uA with them low at typical transistors), because the beta multiplier's current goes as 1/R^2 and the core's reference current as 1/R.
 
@@ -82,4 +82,4 @@ The SFDR with the offset DAC at codes 0 and 31 at ss_cold and slow_hot and the s
 | amplitude_trim_point_crossings | main_short (amp_trim_point_ua) | the four passive crossings | 49 to 51 uA |
 | sfdr_ofs_ends | main_ofs (sfdr_ofs_ends_db) | ss_cold, slow_hot | at least 50 dB |
 
-The short main bench takes about 5 minutes of one core at each passive crossing, and the OFS-ends bench about 10 minutes at each of its two corners.
+In the CI run of commit 417041b, with the 8 cores shared by all three configurations, the short main bench took 3 to 5.5 minutes at each passive crossing and the OFS-ends bench about 6 minutes at each of its two corners.

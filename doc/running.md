@@ -24,6 +24,7 @@ The design testbenches in `benches/design/` are not sign-off. They run through t
 | `make scgen-zout` | the generator's output impedance and noise in the hold state, recorded | |
 | `make zout-sweep` | output impedance from 1 kHz to 10 MHz at tt, extracted and schematic core, for the datasheet plot | |
 | `make model-records` | the model's block runs at three corners, then 512 code pairs a corner, 64-period spectra and the trim over 200 mismatch draws, recorded | about 15 minutes on three cores |
+| `make solver-study` | the main bench's first run, to its second offset reading, under each solver setting against the default solver, recorded | about 30 minutes on three cores |
 
 The res-noise and scgen-zout checks stand behind the noise estimate. `make model-records` runs `tools/model_records.py` after its block runs.
 
@@ -42,4 +43,8 @@ The res-noise and scgen-zout checks stand behind the noise estimate. `make model
 
 ## Run time of CI
 
-The clean-clone CI run of 2026-12-23 (commit 4340905) took 53 minutes on 8 cores, above the 30 minutes aimed at. The main bench holds the longest chains. Each of its 21 whole-circuit chains simulates 280 to 580 us of the circuit at about 2.2 s of CPU a microsecond. The three configurations run one after the other.
+The clean-clone CI run of 2026-12-24 (commit 417041b) took 22 min 49 s on 8 cores and 143.5 core-minutes, the user and system time of `.ci/run`'s children by `/usr/bin/time -v`. `make all` and the Python tests take the first two minutes. The three configurations then run side by side: `signoff/stivra_core.toml` on one core (about 5 minutes), `signoff/stivra_crossings.toml` on two (its rows in 14 minutes) and the main configuration on all eight, which the kernel shares until the other two end. The main configuration's rows took 17 minutes and its planted faults 4 minutes. signoff runs a fault's bench one corner at a time, so the model bench, which the segment-short fault runs again at three corners, runs its whole-circuit transistors beside its block runs.
+
+Most of the CPU goes into the whole-circuit transients of the main bench: a trim run of about 175 us for each corner, sample and crossing, the corner runs, the body runs and the OFS-ends runs. They step coarse (xtrtol 3, chgtol 1e-13, a 15 ns step) and turn fine (trtol 1, chgtol 1e-14) from half a period before each window that gives SFDR to its end. The solver study (`make solver-study`, recorded in `solver-study.md`) and the design note on the main bench's step control give the figures behind that.
+
+The first clean-clone run with the coarse steps (commit 54b6d57) took 32 min 28 s and 137.1 core-minutes: the main configuration then had five cores, and its planted faults ran the model bench one corner at a time for 9 minutes after its rows.
