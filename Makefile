@@ -30,7 +30,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # one takes them all, as it runs on alone after them and its planted faults run one corner at
 # a time at its end; the kernel shares the cores while all three run.
 CORES := $(shell nproc)
-MAIN_CORES := $(CORES)
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -38,7 +37,7 @@ test: all
 	status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in stivra_core) cores=1 ;; stivra_crossings) cores=2 ;; *) cores=$(MAIN_CORES) ;; esac; \
+	  case $$name in stivra_core) cores=1 ;; stivra_crossings) cores=2 ;; *) cores=$(CORES) ;; esac; \
 	  signoff run $$config -j $$cores > $(BUILD)/logs/$$name.log 2>&1 & \
 	  echo "$$! $$name" >> $(BUILD)/logs/runs; \
 	done; \

@@ -3,11 +3,13 @@ Stivra design review
 
 The plan was reviewed against the specification before any circuit was drawn, by
 reviewers who had no part in it and who worked concrete cases through it by hand. A
-second review of the plan added two more cases (S1 and S2), and a review of the first
-whole circuit added R11 to R20 (last table). Every finding below held
-for the plan as it then stood. The table gives the failing case, its severity, the fix
-that the design now carries, and the run or test that covers it. Where a covering row
-is still pending, ``signoff/pending`` says so with its measured figure.
+second review of the plan added two more cases (S1 and S2), a review of the first
+whole circuit added R11 to R20, a review of the drawn core, the model and the flow added
+R21 to R27, and the plan of the programmable frequency brought F1 to F5. Every finding
+held for the design as it then stood. Each table gives the failing case, its severity,
+the fix that the design now carries (or, where it is not mended yet, says so), and the
+run or test that covers it. Where a covering row or a fix is still pending,
+``signoff/pending`` says so with its measured figure.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +226,65 @@ the run that made them; the README's results table gives the sign-off figures.
        VSS or VDD and the drawn core is extracted.
      - Row stability_lpf (at least 63.1 deg); stability_driver and stability_cm on
        the extracted core.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The tree with the drawn core was read and run as it stood before the changes behind R26 and
+R27. R21 to R25 are not mended yet: each stands in ``signoff/pending`` under a key of its
+own, with the figure that shows it, and the fix named below is the one that the design
+will carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A body tied to a fixed voltage takes DC far above the limit: in the main bench
+       at tt, 106.9 uA tied to VSS and 2.42 uA tied to VREF, against 0.5 uA. Series
+       capacitors as the only coupling leave the trimmed differential DC no path, and
+       the outputs drift to a rail.
+     - Serious
+     - Not mended yet. Planned: an application circuit for a body that may be tied
+       (a blocking capacitor in series with each electrode and a DC path that keeps the
+       outputs in range), benches with the body tied to VSS, VREF and VDD through it,
+       and rows on the DC into the body over a burst, the amplitude and the SFDR.
+     - Pending key ``body_tied``.
+   * - R22
+     - The model is compared with the transistors only at AMP 7 and OFS 15, while the
+       trim picks AMP 0 at ss_cold; at AMP 0 and OFS 0 the model reads 57.7 dB where
+       the transistors read at least 61.2 dB.
+     - Serious
+     - Not mended yet. Planned: the model rows and the agreement at each corner's
+       trimmed codes and at one end code, and THD cross-checked against the main
+       bench's transistor record.
+     - Pending key ``model_trimmed_codes``.
+   * - R23
+     - The disabled-current bench reads the load's RC tail at 70 and 82 us, so an
+       outward leak of up to about 11 nA could pass.
+     - Moderate
+     - Not mended yet. Planned: read after the tail has gone, or over the last period,
+       and fail unless PD is high then.
+     - Pending key ``off_bench_tail``.
+   * - R24
+     - zout, cmloop, the model's core deck and the stability decks feed an ideal 10 uA
+       bias at every corner, where the bias block gives 6.99 uA at ss_cold and 14.39 uA
+       at ff_hot.
+     - Moderate
+     - Not mended yet. Planned: stivra_bias in those decks.
+     - Pending key ``core_bench_bias``.
+   * - R25
+     - Fast transistors at 85 C and 1.62 V are in neither the crossing configuration
+       nor the crossing record, and parts of that record are stale.
+     - Moderate
+     - Not mended yet. Planned: the corner added, the block benches run again on the
+       extracted core there, and the text corrected.
+     - Pending key ``crossing_fast_hot_low_supply``.
    * - R26
      - The main, model and stability benches each ran ngspice their own way, and only
        the main bench failed on a singular matrix. A run that dropped a netlist line
@@ -250,3 +311,58 @@ the run that made them; the README's results table gives the sign-off figures.
      - The clean-clone CI run in the README, with its wall time, core-minutes and
        the figures before and after; ``tests/test_ngspice.py`` checks that step
        control set while a run is paused holds once it resumes.
+
+Review of the programmable-frequency plan
+-----------------------------------------
+
+The plan of the later work, a programmable output frequency from 5 to 100 kHz with a
+clock-tracking filter corner, was worked through the ends of its clock range, its tuning
+range and its mode changes. Each fix below is in the plan; none of the mode is built, and
+it stands in ``signoff/pending`` under the key ``frequency_mode``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - F1
+     - At a 160 kHz clock the clock monitor's timer settles near 0.50 to 0.60 VDD,
+       below its trigger, so the macro never leaves reset; today's monitor works only
+       above about 250 to 385 kHz.
+     - Serious
+     - A monitor that restarts its timer fully at every edge, slowest from power-on
+       and after every clk_lost, tuned only when the generator starts; clkmon adds
+       power-up and the timeout at 160 kHz.
+     - Not built.
+   * - F2
+     - The filter resistors' own capacitance makes a tuned R C depend on the rate: the
+       pole lands at 0.93 to 1.17 of its target, the amplitude 1.6 to 3.4% off.
+     - Serious
+     - A replica that is a whole section judged by its response to the clock, with R2
+       and C2 both switched.
+     - Not built.
+   * - F3
+     - A 4% pole budget moves the amplitude by 1.1%, so a part that lands on the next
+       code at the next enable leaves the trim-point window.
+     - Serious
+     - A 1% pole budget on a logarithmic code of about 9 bits, the code kept unless the
+       replica moves by more than a step, and the code printed over repeated enables.
+     - Not built.
+   * - F4
+     - A stale code survives a rate change or an EN raised during the drain.
+     - Serious
+     - A restart from the drain passes through the search, the replica is checked once
+       a period, and a lasting difference drains and searches again; seqbench adds rate
+       steps both ways.
+     - Not built.
+   * - F5
+     - A stopped clock at 160 kHz with a timeout that follows the code leaves up to
+       3.7 nC, against 0.69 nC today.
+     - Moderate
+     - A tuned timeout of two to four times the longest normal gap, and a row on the
+       charge left by a clock stopped at each quarter of a period.
+     - Not built.

@@ -197,7 +197,7 @@ def test_step_control_set_while_paused_holds(deck):
     session = ngspice.Session(path, path[:-3] + ".log")
     try:
         coarse, fine, again = points_by_pause(session, [20e-6, 40e-6, 60e-6],
-                                              ["option trtol=1 chgtol=1e-14", "option trtol=3 chgtol=1e-13"])
+                                              ["option trtol=1 chgtol=1e-14", "option trtol=7 chgtol=1e-13"])
     finally:
         session.close()
     assert fine > 1.3 * again

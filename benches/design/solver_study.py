@@ -78,7 +78,7 @@ def moves(figures, reference):
 
 def main():
     bench = whole.Bench()
-    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+    saves = whole.SAVES
     reference = None
     for name, solver, tmax in SETTINGS:
         figures, seconds, points = trim_run(bench, f"trim_{name}", solver, tmax, saves)

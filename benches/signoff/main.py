@@ -47,11 +47,18 @@ TSTOP = 1e-3
 # SFDR by up to 0.29 dB. So a run steps coarse, and fine (trtol 1, chgtol 1e-14, as KLU
 # alone) from half a period before each window that gives SFDR to its end: at tt that window
 # then reads the same to 0.001 dB as a run that is fine all through (doc/notes/main-solver-tolerance.md).
-SOLVER = ".options klu xtrtol=3 chgtol=1e-13"
-COARSE = "option trtol=3 chgtol=1e-13"
+XTRTOL = 3
+COARSE_CHGTOL = 1e-13
+SOLVER = f".options klu xtrtol={XTRTOL} chgtol={COARSE_CHGTOL:g}"
 FINE = "option trtol=1 chgtol=1e-14"
+# hazard: with XSPICE devices ngspice replaces any trtol above 1 by xtrtol when the run
+# resumes, so the way back to coarse is the deck's own trtol of 7, not xtrtol itself
+COARSE = f"option trtol=7 chgtol={COARSE_CHGTOL:g}"
 FINE_BEFORE = PERIOD / 2
 TMAX = 15e-9
+
+# vectors that every whole-circuit run keeps
+SAVES = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
 
 # MIM capacitors outside the drawn core whose value carries a mismatch draw
 DRAW_PROBES = [
@@ -114,11 +121,12 @@ def enable_pwl(stop_at=None):
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, folder=None):
+        """The corner that signoff gives; the runs write into `folder`, by default its run folder."""
         try:
             self.header = os.environ["SIGNOFF_HEADER"]
             self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = os.environ["SIGNOFF_DIR"]
+            self.folder = folder or os.environ["SIGNOFF_DIR"]
             self.corner = os.environ["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
@@ -404,7 +412,7 @@ def main(argv=None):
                         help="after the trim, the corner at OFS 0 and 31 with the trimmed AMP code")
     args = parser.parse_args(argv)
     bench = Bench()
-    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+    saves = SAVES
     corner_in_trim = (args.short or bench.sample) and bench.same_as_trim_point()
     ofs, amp, trim_wave, trim_start = trim_chain(bench, saves, corner_in_trim)
 

@@ -281,11 +281,10 @@ def main(argv=None):
 def transistor_run(header, folder, start):
     """The whole circuit, with the window at `start`."""
     os.makedirs(folder, exist_ok=True)
-    bench = whole.Bench()
-    bench.folder = folder
-    saves = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "v(outn)", "v(vref)"]
+    bench = whole.Bench(folder)
     began = time.monotonic()
-    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, saves, fine=start)
+    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, whole.SAVES,
+                     fine=start)
     return wave, bench.window(wave, start), time.monotonic() - began
 
 

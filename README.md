@@ -85,7 +85,9 @@ clean-clone run of commit 4340905 took 53 minutes, and about 330 core-minutes by
 average summed over the run; it was not timed with `/usr/bin/time`. The running page in
 `doc/` says where the time goes. Against that run, the figures that the changes could move
 read as below, before from the datasheet's tables (four digits) and this README at commit
-4340905. Every other row reads the same as in the datasheet's tables of both runs.
+4340905. Both runs are on transistors with the core extracted and the other blocks as
+schematics, and the model row compares the model with that transistor run. Every other row
+reads the same as in the datasheet's tables of both runs.
 
 | Figure | Corner | Before (4340905) | After (417041b) | Allowed move |
 |---|---|---|---|---|
@@ -108,7 +110,8 @@ read as below, before from the datasheet's tables (four digits) and this README 
 The corner run now takes its final reading from 100 us after EN and lets EN fall after it,
 so the burst is shorter than in the run of commit 4340905 and its average spreads the
 start-up's charge over less time. With KLU alone and no coarse steps the main bench at tt
-read 0.1443 uA (`signoff sim signoff/stivra.toml main --corner tt --samples 0`, 2026-12-23).
+read 0.1443 uA (`signoff sim signoff/stivra.toml main --corner tt --samples 0`, 2026-12-23,
+core extracted).
 
 ## Pins
 
@@ -118,7 +121,7 @@ read 0.1443 uA (`signoff sim signoff/stivra.toml main --corner tt --samples 0`, 
 | CLK | input | 1.6 MHz, 32 times the output frequency |
 | EN | input | high runs the macro; low stops it at the end of the current period, drives the filter tail out for 32 clocks, then powers it down |
 | VREF | input | 0.9 V from a source of up to 1 kOhm: array reference, output common mode and the driver's reference current |
-| OFS[4:0] | input | offset code, offset binary, 0.256 uA a step at the load |
+| OFS[4:0] | input | offset code, offset binary, 0.256 uA a step at the load by design |
 | AMP[3:0] | input | feedback capacitor code, 0.8 to 1.2 C_F0 in equal steps |
 | OUTP, OUTN | output | differential current, common mode at VREF |
 
