@@ -32,7 +32,7 @@ and the index page of `doc/` lists the other documents.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-24 (commit 417041b). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+2026-12-24 (commit 6dbcd41). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
 31 of its rows met, its three stretch rows within their limits too, and its three planted
 faults caught, `signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
 SIGNOFF OPEN with its two amplitude rows unmet, recorded as out of reach and listed in
@@ -79,8 +79,11 @@ Every other figure comes from transistors.
 
 ### Run time, and the figures before and after
 
-The CI run above took 22 min 49 s on 8 cores, and its children used 8484 s of user and
-125 s of system time (`/usr/bin/time -v` around `.ci/run`): 143.5 core-minutes. The
+The CI run above took 24 min 23 s on 8 cores, and its children used 9116 s of user and
+128 s of system time (`/usr/bin/time -v` around `.ci/run`): 154.1 core-minutes. The
+clean-clone run of commit 417041b read the same figures, but for the samples' highest
+SFDR (64.649 against 64.642 dB), in 22 min 49 s and 143.5 core-minutes, so the CPU time of
+the same work varies by about 7% from run to run. The
 clean-clone run of commit 4340905 took 53 minutes, and about 330 core-minutes by the load
 average summed over the run; it was not timed with `/usr/bin/time`. The running page in
 `doc/` says where the time goes. Against that run, the figures that the changes could move
@@ -89,10 +92,10 @@ read as below, before from the datasheet's tables (four digits) and this README 
 schematics, and the model row compares the model with that transistor run. Every other row
 reads the same as in the datasheet's tables of both runs.
 
-| Figure | Corner | Before (4340905) | After (417041b) | Allowed move |
+| Figure | Corner | Before (4340905) | After (6dbcd41) | Allowed move |
 |---|---|---|---|---|
 | SFDR (dB) | tt, ss_cold, ff_hot | 63.75, 61.37, 64.66 | 63.63, 61.34, 64.55 | 0.2 dB |
-| SFDR over the 18 samples (dB) | | 59.3 to 64.6 | 59.38 to 64.65 | 0.2 dB |
+| SFDR over the 18 samples (dB) | | 59.3 to 64.6 | 59.38 to 64.64 | 0.2 dB |
 | SFDR at OFS 0 and 31 (dB) | ss_cold, slow_hot | 61.18, 58.92 | 61.17, 58.89 | 0.2 dB |
 | Model against transistors (dB) | tt, ss_cold, ff_hot | 0.62, 0.66, 0.58 | 0.68, 0.59, 0.59 | 0.2 dB of SFDR |
 | DC after trim (uA) | tt, ss_cold, ff_hot | 0.1289, 0.115, 0.1465 | 0.1291, 0.1154, 0.1465 | 0.01 uA |
