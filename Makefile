@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/stivra_seq.sv
 
 .PHONY: all gmid rtl test seqbench pending clean layout layout-png design blocks offset core-offset offset-sweep crossings \
-	flow res-noise scgen-zout datasheet zout-sweep model-records solver-study
+	flow res-noise scgen-zout datasheet zout-sweep model-records solver-study speed-reference guard-tied
 
 all: gmid rtl layout
 
@@ -118,11 +118,19 @@ zout-sweep:
 	signoff sim benches/design/datasheet.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep
 	signoff sim benches/design/design.toml zout_sweep --corner tt -j 1 --out $(BUILD)/signoff/datasheet-zout_sweep-schematic
 
+# whole circuit at tt with the body tied to VSS: enable to the guard's power-down, charge into the body
+guard-tied: all
+	signoff sim benches/design/design.toml guard_tied --corner tt -j 1 --out $(BUILD)/signoff/design-guard_tied
+
 # the main bench's first run under each solver setting, at three corners, extracted core
 solver-study: all
 	status=0; signoff sim benches/design/datasheet.toml solver_study -j 3 --out $(BUILD)/signoff/datasheet-solver_study || status=$$?; \
 	$(PYTHON) tools/record_design.py solver_study $(BUILD)/signoff/datasheet-solver_study doc/solver-study.md \
 	  "Solver settings of the whole-circuit transient" benches/design/datasheet.toml "on the extracted core"; exit $$status
+
+# CPU time of the solver study's klu trim run at ff_hot, the yardstick for this machine's speed
+speed-reference: all
+	signoff sim benches/design/datasheet.toml speed_reference --corner ff_hot -j 1 --out $(BUILD)/signoff/datasheet-speed_reference
 
 # the model's long records at three corners: full linearity, long spectra, trim over 200 draws
 model-records: all

@@ -5,7 +5,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
 reviewers who had no part in it and who worked concrete cases through it by hand. A
 second review of the plan added two more cases (S1 and S2), a review of the first
 whole circuit added R11 to R20, a review of the drawn core, the model and the flow added
-R21 to R27, and the plan of the programmable frequency brought F1 to F5. Every finding
+R21 to R27, and the plan of the programmable frequency brought F1 to F11. Every finding
 held for the design as it then stood. Each table gives the failing case, its severity,
 the fix that the design now carries (or, where it is not mended yet, says so), and the
 run or test that covers it. Where a covering row or a fix is still pending,
@@ -230,10 +230,9 @@ the run that made them; the README's results table gives the sign-off figures.
 Review of the drawn core, the model and the flow
 ------------------------------------------------
 
-The tree with the drawn core was read and run as it stood before the changes behind R26 and
-R27. R21 to R25 are not mended yet: each stands in ``signoff/pending`` under a key of its
-own, with the figure that shows it, and the fix named below is the one that the design
-will carry.
+The tree with the drawn core was read and run as it stood before the changes behind R21 to
+R27. Each row below names the fix that the design now carries and the row, test or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -250,41 +249,68 @@ will carry.
        capacitors as the only coupling leave the trimmed differential DC no path, and
        the outputs drift to a rail.
      - Serious
-     - Not mended yet. Planned: an application circuit for a body that may be tied
-       (a blocking capacitor in series with each electrode and a DC path that keeps the
-       outputs in range), benches with the body tied to VSS, VREF and VDD through it,
-       and rows on the DC into the body over a burst, the amplitude and the SFDR.
-     - Pending key ``body_tied``.
+     - The datasheet gives an application circuit for a body that may be tied: two
+       220 nF in series with each electrode and 470 kOhm from each output to VREF. The
+       main bench runs it with the body tied to VSS at every corner and to VREF and VDD
+       at tt, each burst followed by a 260 ms run in which the capacitors give back
+       their charge. At each enable the common-mode loop's imbalance (about 2.4 uA at
+       tt) charges the capacitors for some milliseconds, about 0.25 nC in the bench's
+       burst, and that charge returns after power-down, so the net DC is the
+       capacitors' leakage. Wired straight, a body tied to VSS or VDD now trips an
+       output guard: a window comparator on OUTP and OUTN (trip points near 0.18 and
+       0.82 of VDD) whose fault line the sequencer samples at every period end in RUN;
+       three in a row power the macro down until EN falls. A body tied straight to
+       VREF keeps the outputs in range and is not caught; the application circuit is
+       what bounds it.
+     - Rows body_tied_dc (net current over a burst and its return), body_tied_amplitude
+       and body_tied_sfdr; guard_power_down (main bench, tt); guard_trips_tied,
+       guard_quiet_floating, guard_window_margin and guard_tied_margin (guard bench,
+       every corner); the sequencer testbench's fault cases (rows sequencer_bench and
+       sequencer_gate_bench); ``make guard-tied``.
    * - R22
      - The model is compared with the transistors only at AMP 7 and OFS 15, while the
        trim picks AMP 0 at ss_cold; at AMP 0 and OFS 0 the model reads 57.7 dB where
        the transistors read at least 61.2 dB.
      - Serious
-     - Not mended yet. Planned: the model rows and the agreement at each corner's
-       trimmed codes and at one end code, and THD cross-checked against the main
-       bench's transistor record.
-     - Pending key ``model_trimmed_codes``.
+     - The model bench trims the model at 27 C and 1.8 V with C_F, the filters and the
+       driver measured there, and runs the model rows and its transistor run at those
+       codes; a part run at 10 kHz is trimmed at 10 kHz. The model chose the
+       transistor trim's codes at all three corners. At ss_cold the bench also reads
+       AMP 0 and OFS 0 on both, and it prints the transistors' THD over harmonics 2 to
+       33 beside the model's; the main bench prints its own.
+     - Rows model_agreement, model_sfdr_50k, sfdr_10k and thd_50k at the trimmed
+       codes; figures sfdr_delta_end_db, thd_2_33_transistor_pct and main's
+       thd_2_33_pct; tests/test_model.py checks the model's trim on a known answer.
    * - R23
      - The disabled-current bench reads the load's RC tail at 70 and 82 us, so an
        outward leak of up to about 11 nA could pass.
      - Moderate
-     - Not mended yet. Planned: read after the tail has gone, or over the last period,
-       and fail unless PD is high then.
-     - Pending key ``off_bench_tail``.
+     - The bench averages each output over eight clocks from 95 us with VREF present
+       and from 107.5 us with VREF at 0 V, long after the tail, and prints i_off_na
+       only where PD stays above 90% of VDD over both windows. It now reads +0.95 nA
+       out of OUTP at ff_hot, as the operating point does.
+     - Row disabled_current; a run with EN held high left the row without a figure.
    * - R24
      - zout, cmloop, the model's core deck and the stability decks feed an ideal 10 uA
        bias at every corner, where the bias block gives 6.99 uA at ss_cold and 14.39 uA
        at ff_hot.
      - Moderate
-     - Not mended yet. Planned: stivra_bias in those decks.
-     - Pending key ``core_bench_bias``.
+     - stivra_bias in zout, cmloop, clkmon, the three stability decks and the model's
+       core deck, with the other blocks' input diodes on its other outputs. zout_min at
+       ss_cold reads 1.25 MOhm and the driver margin at ff_hot 59.8 deg, as the review
+       expected. The design testbenches, which are not sign-off, still use an ideal
+       bias.
+     - Rows output_impedance, cm_correction_range, the four stability rows,
+       clock_monitor_timeout, power_on_reset and model_agreement.
    * - R25
      - Fast transistors at 85 C and 1.62 V are in neither the crossing configuration
        nor the crossing record, and parts of that record are stale.
      - Moderate
-     - Not mended yet. Planned: the corner added, the block benches run again on the
-       extracted core there, and the text corrected.
-     - Pending key ``crossing_fast_hot_low_supply``.
+     - Corner fast_hot_low_supply (ff, 1.62 V, 85 C, passives low) in the crossing
+       configuration with the row output_impedance_crossings; every block bench run
+       again on the extracted core at all eight crossings and the record corrected.
+     - Row output_impedance_crossings; ``make crossings`` (block benches, 2026-12-24),
+       recorded in doc/crossings.md.
    * - R26
      - The main, model and stability benches each ran ngspice their own way, and only
        the main bench failed on a singular matrix. A run that dropped a netlist line
@@ -317,8 +343,10 @@ Review of the programmable-frequency plan
 
 The plan of the later work, a programmable output frequency from 5 to 100 kHz with a
 clock-tracking filter corner, was worked through the ends of its clock range, its tuning
-range and its mode changes. Each fix below is in the plan; none of the mode is built, and
-it stands in ``signoff/pending`` under the key ``frequency_mode``.
+range and its mode changes, which gave F1 to F5, and a second review of the two work items
+that build the mode added F6 to F11 and three lesser points. Each fix below is in the plan;
+none of the mode is built, and it stands in ``signoff/pending`` under the key
+``frequency_mode``.
 
 .. list-table::
    :header-rows: 1
@@ -365,4 +393,55 @@ it stands in ``signoff/pending`` under the key ``frequency_mode``.
      - Moderate
      - A tuned timeout of two to four times the longest normal gap, and a row on the
        charge left by a clock stopped at each quarter of a period.
+     - Not built.
+   * - F6
+     - Nine decisions of half a period each take 90 us at 1.6 MHz, so the first enable
+       after power-on would take about 135 us against the 100 us limit.
+     - Serious
+     - Each decision samples the replica's step response a fixed number of rising
+       edges after the step, at most 4 clocks a decision and 40 a search, with the
+       enable time read from a power-on start.
+     - Not built.
+   * - F7
+     - Switching R2 alone moves each section's gain R2/R1 with the code, by 0.5 to 10
+       times over the rate range.
+     - Serious
+     - R1 switched with R2 from the same unit segments, and a row on each section's DC
+       gain at both ends of the code.
+     - Not built.
+   * - F8
+     - A replica within 20 uA cannot settle; the filter op-amp it copies draws about
+       83 uA at tt.
+     - Serious
+     - The replica budgeted at its real current, at most 100 uA at tt, with the supply
+       row still met.
+     - Not built.
+   * - F9
+     - A clock stopped at a peak at 1.6 MHz holds 50 uA for up to 8 us, more than a
+       half period's charge plus 10%.
+     - Serious
+     - The stopped-clock row bounds a half period's charge plus 50 uA for the longest
+       allowed timeout at that rate.
+     - Not built.
+   * - F10
+     - A step from 1.6 MHz to 160 kHz while enabled trips the clock monitor mid-period
+       and skips the drain.
+     - Serious
+     - A step that the tuned timeout passes retunes through the drain; a larger one
+       passes through clk_lost and a fresh start, run on the monitor's transistors.
+     - Not built.
+   * - F11
+     - The mode's runs do not fit 165 core-minutes: a 5 kHz whole-circuit run alone is
+       about 8 core-minutes.
+     - Serious
+     - The 5 kHz run's step scales with the clock period, the 100 kHz record follows
+       the 50 kHz windows in the same run, and CI is timed against the machine's speed.
+     - Not built.
+   * - Lesser
+     - A 9-bit code steps 0.69%, too coarse for 1% with the hysteresis; the summing
+       nodes float for 15 steps (94 us) at 160 kHz; the model's rows at other rates
+       repeat stretch rows.
+     - Lesser
+     - A code of about 10 bits (0.35% a step); the hold sized for 94 us at 85 C; the
+       model's SFDR and THD rows at other rates are stretch rows.
      - Not built.

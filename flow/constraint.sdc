@@ -12,6 +12,8 @@ set_timing_derate -late 1.05
 # the same die, so a fifth of the period is left outside at each end.
 set io_budget [expr {0.2 * $clk_period}]
 set_input_delay $io_budget -clock clk [get_ports en]
+# fault is the output guard's comparator, asynchronous to clk like en and synchronised the same way
+set_input_delay $io_budget -clock clk [get_ports fault]
 set_output_delay $io_budget -clock clk [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]

@@ -8,7 +8,7 @@ module stivra_model_tb;
   real   feedback[16];
   integer params, out, lines = 0;
 
-  logic clk = 1'b0, en = 1'b0, clk_lost = 1'b0;
+  logic clk = 1'b0, en = 1'b0, clk_lost = 1'b0, fault = 1'b0;
   logic [7:0] act_p, idle_p, act_n, idle_n;
   logic rst, pd;
 

@@ -4,10 +4,14 @@
 // before k starts counting on rising CLK edges. A period is always finished, and after
 // the last one the driver is kept on for 32 more clocks with the arrays idle, so the
 // filters' tail reaches the load. clk_lost (also the power-on reset) forces IDLE at once.
+// The output guard's fault line is sampled at the end of every period in RUN, and when it
+// has stood for TRIP_PERIODS samples in a row the macro drops to IDLE and stays there until
+// EN falls.
 module stivra_seq (
     input  logic       clk,
     input  logic       en,
     input  logic       clk_lost,
+    input  logic       fault,
     output logic [7:0] act_p,
     output logic [7:0] idle_p,
     output logic [7:0] act_n,
@@ -18,12 +22,32 @@ module stivra_seq (
 
   typedef enum logic [1:0] {IDLE = 2'd0, WAIT = 2'd1, RUN = 2'd2, DRAIN = 2'd3} state_t;
 
+  // Three samples, so that one disturbed period never trips it, and the count fits in two bits
+  localparam int TRIP_PERIODS = 3;
+
   state_t     state, state_next;
   logic [4:0] k, k_next;
   logic [1:0] en_sync;
   logic       en_s;
+  logic [1:0] fault_sync;
+  logic       fault_s;
+  logic [1:0] fault_count, fault_count_next;
+  logic       tripped, tripped_next;
+  logic       trip;
 
-  assign en_s = en_sync[1];
+  assign en_s    = en_sync[1];
+  assign fault_s = fault_sync[1];
+
+  // guard: consecutive period-end samples in RUN
+  // The count holds through a drain that EN cuts short, so toggling EN does not clear it.
+  assign trip = (state == RUN) && (k == 5'd31) && fault_s && (fault_count == 2'(TRIP_PERIODS - 1));
+
+  always_comb begin
+    fault_count_next = fault_count;
+    if (state == IDLE || trip)          fault_count_next = 2'd0;
+    else if (state == RUN && k == 5'd31) fault_count_next = fault_s ? fault_count + 2'd1 : 2'd0;
+    tripped_next = trip || (tripped && en_s);
+  end
 
   // thermometer code of min(k, 16 - k) for one half period
   function automatic logic [7:0] segments(input logic [3:0] step);
@@ -54,7 +78,7 @@ module stivra_seq (
     case (state)
       IDLE: begin
         k_next = 5'd0;
-        if (en_s) state_next = WAIT;
+        if (en_s && !tripped) state_next = WAIT;
       end
       WAIT: begin
         if (!en_s) begin
@@ -74,12 +98,33 @@ module stivra_seq (
         end
       end
     endcase
+
+    // a trip skips the drain, as a lost clock does
+    if (trip) begin
+      state_next = IDLE;
+      k_next     = 5'd0;
+    end
   end
 
-  // EN synchroniser
+  // EN and fault synchronisers
   always_ff @(posedge clk or posedge clk_lost) begin
-    if (clk_lost) en_sync <= 2'b00;
-    else          en_sync <= {en_sync[0], en};
+    if (clk_lost) begin
+      en_sync    <= 2'b00;
+      fault_sync <= 2'b00;
+    end else begin
+      en_sync    <= {en_sync[0], en};
+      fault_sync <= {fault_sync[0], fault};
+    end
+  end
+
+  always_ff @(posedge clk or posedge clk_lost) begin
+    if (clk_lost) begin
+      fault_count <= 2'd0;
+      tripped     <= 1'b0;
+    end else begin
+      fault_count <= fault_count_next;
+      tripped     <= tripped_next;
+    end
   end
 
   // state and phase

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module stivra_seq_cosim (
-    input  logic [2:0]  in,     // clk, en, clk_lost
+    input  logic [3:0]  in,     // clk, en, clk_lost, fault
     output logic [31:0] lines,  // act_p[0..7], idle_p[0..7], act_n[0..7], idle_n[0..7]
     // ivlng stalls on an output port wider than 32 bits, so rst and pd have a port of their own.
     output logic [1:0]  control // rst, pd
@@ -10,9 +10,10 @@ module stivra_seq_cosim (
   logic [7:0] act_p, idle_p, act_n, idle_n;
 
   stivra_seq sequencer (
-      .clk     (in[2]),
-      .en      (in[1]),
-      .clk_lost(in[0]),
+      .clk     (in[3]),
+      .en      (in[2]),
+      .clk_lost(in[1]),
+      .fault   (in[0]),
       .act_p   (act_p),
       .idle_p  (idle_p),
       .act_n   (act_n),

@@ -10,8 +10,8 @@ XBEN EN VSS VSS VDD VDD en_i sky130_fd_sc_hd__buf_2
 * The deck defines stivra_seq_model (d_cosim) with the path of the compiled sequencer.
 .model stivra_bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model stivra_bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
-AIN [clk_i en_i clk_lost] [d_clk d_en d_clk_lost] stivra_bridge_in
-ASEQ [d_clk d_en d_clk_lost] [d_actp0 d_actp1 d_actp2 d_actp3 d_actp4 d_actp5 d_actp6 d_actp7 d_idlep0 d_idlep1 d_idlep2 d_idlep3 d_idlep4 d_idlep5 d_idlep6 d_idlep7 d_actn0 d_actn1 d_actn2 d_actn3 d_actn4 d_actn5 d_actn6 d_actn7 d_idlen0 d_idlen1 d_idlen2 d_idlen3 d_idlen4 d_idlen5 d_idlen6 d_idlen7 d_rst d_pd] stivra_seq_model
+AIN [clk_i en_i clk_lost fault] [d_clk d_en d_clk_lost d_fault] stivra_bridge_in
+ASEQ [d_clk d_en d_clk_lost d_fault] [d_actp0 d_actp1 d_actp2 d_actp3 d_actp4 d_actp5 d_actp6 d_actp7 d_idlep0 d_idlep1 d_idlep2 d_idlep3 d_idlep4 d_idlep5 d_idlep6 d_idlep7 d_actn0 d_actn1 d_actn2 d_actn3 d_actn4 d_actn5 d_actn6 d_actn7 d_idlen0 d_idlen1 d_idlen2 d_idlen3 d_idlen4 d_idlen5 d_idlen6 d_idlen7 d_rst d_pd] stivra_seq_model
 AOUT [d_actp0 d_actp1 d_actp2 d_actp3 d_actp4 d_actp5 d_actp6 d_actp7 d_idlep0 d_idlep1 d_idlep2 d_idlep3 d_idlep4 d_idlep5 d_idlep6 d_idlep7 d_actn0 d_actn1 d_actn2 d_actn3 d_actn4 d_actn5 d_actn6 d_actn7 d_idlen0 d_idlen1 d_idlen2 d_idlen3 d_idlen4 d_idlen5 d_idlen6 d_idlen7 d_rst d_pd] [l_actp0 l_actp1 l_actp2 l_actp3 l_actp4 l_actp5 l_actp6 l_actp7 l_idlep0 l_idlep1 l_idlep2 l_idlep3 l_idlep4 l_idlep5 l_idlep6 l_idlep7 l_actn0 l_actn1 l_actn2 l_actn3 l_actn4 l_actn5 l_actn6 l_actn7 l_idlen0 l_idlen1 l_idlen2 l_idlen3 l_idlen4 l_idlen5 l_idlen6 l_idlen7 l_rst l_pd] stivra_bridge_out
 
 * switch drivers
@@ -58,6 +58,9 @@ XLPF1 VDD VSS ib_lpf1 pd VREF gen_p gen_n lpf1_p lpf1_n stivra_lpf
 XLPF2 VDD VSS ib_lpf2 pd vcmd lpf1_p lpf1_n lpf2_p lpf2_n stivra_lpf
 XCORE VDD VSS VREF ib_core pd lpf2_p lpf2_n vcmd OFS0 OFS1 OFS2 OFS3 OFS4 OUTP OUTN stivra_core
 
+* output guard, biased from the core's input diode
+XGUARD VDD VSS pd ib_core OUTP OUTN fault stivra_guard
+
 * wiring between blocks, about 200 um a net
 Cw_gen_p gen_p VSS 20f
 Cw_gen_n gen_n VSS 20f
@@ -72,4 +75,5 @@ Cw_outp OUTP VSS 200f
 Cw_outn OUTN VSS 200f
 Cw_pd pd VSS 40f
 Cw_rst rst VSS 20f
+Cw_fault fault VSS 20f
 .ends stivra

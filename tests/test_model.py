@@ -91,6 +91,24 @@ def test_offset_code_moves_the_dc(compiled, tmp_path):
     assert measure.harmonics(*record, 50e3, 55e-6, 1, 9)[0] == pytest.approx(1e-6, rel=1e-3)
 
 
+def test_model_trim_finds_the_known_codes(compiled, tmp_path):
+    weights, feedback, lpf, driver = ideal_parameters()
+    driver["dac_zero_a"] = -4e-6
+    driver["dac_step_a"] = 0.25e-6
+    probe = str(tmp_path / "probe.params")
+    model.write_params(probe, weights, feedback, lpf, driver)
+    record, _ = compiled.run("probe", model.CLOCK_NS, 54, 76, probe)
+    at_7 = measure.harmonics(*record, 50e3, 55e-6, 1, 9)[1]
+
+    # gain set so that code 5 gives 50 uA at 50 kHz; the DAC cancels the offset at code 16. At
+    # 10 kHz the two 125 kHz poles take 13.2% less, so code 5 gives 57.6 uA there and 10.34 is needed
+    target_at_7 = 50e-6 * (0.8 + 0.4 * 5 / 15) / (0.8 + 0.4 * 7 / 15)
+    driver["transfer"] = driver["transfer"] * target_at_7 / at_7
+    params = str(tmp_path / "trim.params")
+    model.write_params(params, weights, feedback, lpf, driver)
+    assert model.model_trim(compiled, params, 55e-6) == (16, 5, 10)
+
+
 def run_vvp(compiled, tmp_path, params):
     out = str(tmp_path / "out.txt")
     return subprocess.run(["vvp", "-n", compiled.vvp, f"+params={params}", f"+out={out}", "+stop_us=1"],

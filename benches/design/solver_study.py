@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Solver settings for the whole-circuit transient, against the default solver."""
+import argparse
 import os
 import resource
 import sys
@@ -76,11 +77,17 @@ def moves(figures, reference):
     return worst
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stivra solver study")
+    parser.add_argument("--only", help="one setting by name, with no reference: the machine's speed")
+    args = parser.parse_args(argv)
     bench = whole.Bench()
     saves = whole.SAVES
     reference = None
-    for name, solver, tmax in SETTINGS:
+    settings = [setting for setting in SETTINGS if args.only in (None, setting[0])]
+    if not settings:
+        raise OSError(f"no setting is named {args.only}")
+    for name, solver, tmax in settings:
         figures, seconds, points = trim_run(bench, f"trim_{name}", solver, tmax, saves)
         if reference is None:
             reference, reference_seconds = figures, seconds

@@ -6,8 +6,12 @@ Stivra model parameters: driver transfer, trim DAC and output admittance of the 
 VDD vdd 0 {vdd}
 VREFS vref_src 0 {vref}
 RVREF vref_src vref 1k
-IIB ib 0 10u
 VPD pd 0 0
+XBIAS vdd 0 pd ib_scgen ib_lpf1 ib_lpf2 ib stivra_bias
+* the other blocks' bias inputs: the generator's NMOS diode, the filters' PMOS diodes
+Xibscgen ib_scgen ib_scgen 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Xiblpf1 ib_lpf1 ib_lpf1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+Xiblpf2 ib_lpf2 ib_lpf2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
 
 * lpf2 outputs about VCMD, through their closed-loop output impedance
 ECM cm 0 vcmd 0 1

@@ -1,11 +1,17 @@
 * scgen clock monitor: power-on reset on 1 us and 1 ms supply ramps, and the timeout after the clock stops
 .param pdlev=1 tramp=1u slow=0
 
-* supply ramp, bias only while PD is low
+* supply ramp
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 VREFS vrefs 0 {vref}
 RREF vrefs vref 1k
-IB vdd ib {10u*(1-pdlev)}
+
+* bias block as at the top, off while PD is high, its other outputs into the diodes of the
+* filters and core
+XBIAS vdd 0 pd ib ib_lpf1 ib_lpf2 ib_core stivra_bias
+XLLPF1 ib_lpf1 ib_lpf1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+XLLPF2 ib_lpf2 ib_lpf2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+XLCORE ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * static lines: PD and RST from the sequencer's idle state, every segment idle
 RPD vpd pd 1k

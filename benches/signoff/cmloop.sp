@@ -8,7 +8,13 @@ VPD pd 0 0
 VHI hi 0 {vdd}
 VREFS vref_src 0 {vref}
 RVREF vref_src vref 1k
-IIB ib 0 10u
+
+* bias block as at the top, its other outputs into the diodes of the generator and filters
+XBIAS vdd 0 pd ib_scgen ib_lpf1 ib_lpf2 ib stivra_bias
+XLGEN ib_scgen ib_scgen 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XLLPF1 ib_lpf1 ib_lpf1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+XLLPF2 ib_lpf2 ib_lpf2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+
 ECM cm 0 vcmd 0 1
 RINP cm inp 1k
 RINN cm inn 1k

@@ -26,6 +26,15 @@ SECOND_READING = READING + 2 * PERIOD + 3e-6
 # a sample's corner run at ss_cold read within 0.002% and 0.0002 uA from 45 us on
 SAMPLE_READING = READING
 FINAL_AFTER = 100e-6
+# EN of a short burst falls this long after it rose, just after RUN begins
+SHORT_BURST = 25e-6
+# the application circuit gives back a burst's charge with 470 kOhm / 2 and 2 x 110 nF, 52 ms
+RETURN_TIME = 0.26
+# hazard: the trapezoidal rule rings on the loads' 10 us poles at this step, so the return runs Gear
+RETURN_STEP = 200e-6
+# the guard trips at the third period end in RUN, about 82 us after EN
+GUARD_WAIT = 95e-6
+AFTER_GUARD = 5e-6
 AGREE = 0.005
 DC_AGREE_UA = 0.05
 
@@ -72,24 +81,48 @@ SOURCES = """\
 VDD vdd 0 {{vdd}}
 VVREF vref_source 0 {vref}
 RVREF vref_source vref 1k
-VCLK clk_source 0 PULSE(0 {{vdd}} 0 2n 2n 310.5n 625n)
+{clock}
 RCLK clk_source clk 100
 VEN en_source 0 PWL({en_pwl})
 REN en_source en 100
 {pins}
 XDUT vdd 0 clk en vref ofs0 ofs1 ofs2 ofs3 ofs4 amp0 amp1 amp2 amp3 outp outn stivra
-
+{coupling}
 * bench load
-VMP outp load_p 0
 RSP load_p mid_p 200
 RBP mid_p body 1k
 CBP mid_p body 10n
-VMN outn load_n 0
 RSN load_n mid_n 200
 RBN mid_n body 1k
 CBN mid_n body 10n
 {body}
 """
+
+# outputs straight onto the electrodes
+DIRECT = """
+VMP outp load_p 0
+VMN outn load_n 0
+"""
+
+# The datasheet's application circuit for a body that may be tied: two 220 nF in series
+# with each electrode, each with the 2.2 GOhm insulation of an X7R part, and 470 kOhm from
+# each output back to VREF for the trimmed offset. VMP and VMN read the electrode current.
+APPLICATION = """
+RDCP outp vref 470k
+CAP1 outp cbp 220n
+RAP1 outp cbp 2.2G
+CAP2 cbp elp 220n
+RAP2 cbp elp 2.2G
+VMP elp load_p 0
+RDCN outn vref 470k
+CAN1 outn cbn 220n
+RAN1 outn cbn 2.2G
+CAN2 cbn eln 220n
+RAN2 cbn eln 2.2G
+VMN eln load_n 0
+"""
+
+FLOATING = "RBODY body 0 1G"
 
 
 class BenchError(RuntimeError):
@@ -111,6 +144,10 @@ def code_sources(name, width, schedule):
         lines.append(f"V{name}{bit} {name}{bit}_source 0 PWL({code_points(schedule, bit, '{vdd}')})")
         lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} 1k")
     return "\n".join(lines)
+
+
+CLOCK = "VCLK clk_source 0 PULSE(0 {vdd} 0 2n 2n 310.5n 625n)"
+STOPPED = "VCLK clk_source 0 0"
 
 
 def enable_pwl(stop_at=None):
@@ -163,10 +200,10 @@ class Bench:
             raise BenchError(f"{header} does not set vdd exactly once")
         return float(found[0])
 
-    def run(self, name, header, stop, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None,
-            fine=None):
+    def run(self, name, header, stop, ofs_schedule, amp_code, saves, body=FLOATING, en_stop=None, fine=None,
+            coupling=DIRECT):
         """A whole run to `stop`, with no pause but for the fine steps."""
-        run = Run(self, name, header, ofs_schedule, amp_code, saves, body, en_stop)
+        run = Run(self, name, header, ofs_schedule, amp_code, saves, body, en_stop, coupling=coupling)
         try:
             return run.advance(stop, fine)
         finally:
@@ -185,33 +222,15 @@ class Bench:
                              f"moved {100 * change:.3f}% and the DC {dc_change * 1e6:.4f} uA from the period before")
         self.changes.append((abs(change), abs(dc_change)))
         self.readings.append((wave["name"], start))
-        amplitude = measure.harmonics(time, wave["i(vmp)"], F0, start, 1, 9)
+        amplitude = measure.harmonics(time, wave["i(vmp)"], F0, start, 1, 33)
         supply = -measure.average(time, wave["i(vdd)"], start, start + PERIOD)
         return {
             "dc_ua": amplitude[0] * 1e6,
             "amp_ua": amplitude[1] * 1e6,
             "sfdr_db": measure.sfdr_db(amplitude),
+            "thd_pct": measure.thd_pct(amplitude),
             "idd_ua": supply * 1e6,
         }
-
-    def body_current(self, wave, start):
-        """DC into a tied body over the period from start, which must read as the period before it.
-
-        A tied body drives the outputs out of their range, so the load current is no
-        measure of settling here. The body current itself must agree within 0.5%, or
-        within the DC tolerance where it is small.
-        """
-        time = wave["time"]
-        if start - PERIOD < measure.run_start(time, wave["v(xdut.rst)"]):
-            raise BenchError(f"{wave['name']}: RUN began after the period before the window")
-        # ngspice counts a source's current from its + node, here the body, through it
-        before = measure.average(time, wave["i(vbody)"], start - PERIOD, start)
-        into_body = measure.average(time, wave["i(vbody)"], start, start + PERIOD)
-        if abs(into_body - before) > max(DC_AGREE_UA * 1e-6, AGREE * abs(into_body)):
-            raise BenchError(f"{wave['name']}: the body current moved {(into_body - before) * 1e6:.4f} uA "
-                             f"from the period before the window at {start * 1e6:.1f} us")
-        self.readings.append((wave["name"], start))
-        return into_body
 
     def common_mode_mv(self, wave, start):
         return 1e3 * measure.common_mode(wave["time"], wave["v(outp)"], wave["v(outn)"], wave["v(vref)"],
@@ -233,8 +252,8 @@ class Run:
     pins step and the run goes on, so that only the first reading pays for the start.
     """
 
-    def __init__(self, bench, name, header, ofs_schedule, amp_code, saves, body="RBODY body 0 1G", en_stop=None,
-                 solver=SOLVER, tmax=TMAX):
+    def __init__(self, bench, name, header, ofs_schedule, amp_code, saves, body=FLOATING, en_stop=None,
+                 solver=SOLVER, tmax=TMAX, coupling=DIRECT, clock=CLOCK, enabled=True, tstop=TSTOP):
         self.bench = bench
         self.name = name
         self.saves = saves
@@ -246,7 +265,8 @@ class Run:
         self.data = os.path.join(bench.folder, f"{name}.dat")
         self.log = os.path.join(bench.folder, f"{name}.log")
         pins = "\n".join([code_sources("ofs", 5, self.schedule["ofs"]), code_sources("amp", 4, self.schedule["amp"])])
-        sources = SOURCES.format(vref=bench.vref, en_pwl=enable_pwl(en_stop), pins=pins, body=body)
+        sources = SOURCES.format(vref=bench.vref, en_pwl=enable_pwl(en_stop) if enabled else "0 0", pins=pins,
+                                 body=body, coupling=coupling, clock=clock)
         # the deck's own .tran, started with run, so that an option set while paused holds
         # when the run resumes (a tran command runs a copy of the options)
         text = f"""* stivra main bench, {name}
@@ -255,7 +275,7 @@ class Run:
 .include {os.path.join(ROOT, 'spice', 'stivra.spice')}
 .model stivra_seq_model d_cosim simulation="ivlng" sim_args=["{bench.vvp}"]
 {solver}
-.tran 10n {TSTOP:.9g} 0 {tmax:.9g}
+.tran 10n {tstop:.9g} 0 {tmax:.9g}
 {sources}
 .end
 """
@@ -339,6 +359,73 @@ def corner_window(bench, name, ofs, amp, saves):
     """A corner run that records one settling period and one reading period, as a sample's does."""
     wave = bench.run(name, bench.header, SAMPLE_READING + PERIOD, [(0, ofs)], amp, saves, fine=SAMPLE_READING)
     return corner_figures(bench, wave, SAMPLE_READING)
+
+
+def application_burst(bench, name, level, ofs, amp, saves, read):
+    """A whole burst through the application circuit with the body tied to `level`, then its return.
+
+    With `read`, EN falls after one period read from READING, and the window figures of the
+    electrode current come back too. Otherwise EN falls soon after RUN begins, and the
+    burst is one period and the drain. The return run starts from the burst's last state
+    with EN low and the clock stopped, long enough for the coupling capacitors to give
+    back what the burst put on them.
+    """
+    en_stop = READING + PERIOD + 0.3e-6 if read else T_EN + SHORT_BURST
+    body = f"VBODY body 0 {level:g}"
+    # the capacitors start as a long time off leaves them: outputs at VREF, electrodes at the body
+    held = {"outp": bench.vref, "outn": bench.vref, "cbp": (bench.vref + level) / 2, "cbn": (bench.vref + level) / 2,
+            "elp": level, "eln": level, "mid_p": level, "mid_n": level}
+    probes = [f"v({node})" for node in held if f"v({node})" not in saves]
+    run = Run(bench, name, bench.header, [(0, ofs)], amp, saves + ["i(vbody)", "i(vmn)"] + probes, body=body,
+              en_stop=en_stop, coupling=APPLICATION + initial(held))
+    try:
+        window = None
+        if read:
+            wave = run.advance(READING + PERIOD, READING)
+            window = bench.window(wave, READING)
+            # a tied body lets the common mode flow, so each electrode carries even harmonics
+            # that the difference of the two does not
+            difference = measure.harmonics(wave["time"], (wave["i(vmp)"] - wave["i(vmn)"]) / 2, F0, READING, 1, 9)
+            window["sfdr_difference_db"] = measure.sfdr_db(difference)
+        wave = run.advance(en_stop + 2.2 * PERIOD)
+    finally:
+        run.close()
+    # ngspice counts VBODY's current from the body through the source, so into the body
+    burst_charge, burst = measure.burst_average(wave["time"], wave["i(vbody)"], wave["v(xdut.rst)"],
+                                                wave["v(xdut.pd)"])
+
+    last = {node: wave[f"v({node})"][-1] for node in held}
+    back = Run(bench, f"{name}_return", bench.header, [(0, ofs)], amp, ["i(vbody)"], body=body,
+               coupling=APPLICATION + initial(last), clock=STOPPED, enabled=False, tstop=RETURN_TIME,
+               tmax=RETURN_STEP, solver=f"{SOLVER} method=gear")
+    try:
+        tail = back.advance(RETURN_TIME)
+    finally:
+        back.close()
+    returned = measure.charge(tail["time"], tail["i(vbody)"], 0, RETURN_TIME)
+    cycle = (burst_charge + returned) / (wave["time"][-1] + RETURN_TIME)
+    return {"burst_charge": burst_charge, "burst": burst, "returned": returned, "cycle": cycle}, window
+
+
+def guard_trip(bench, ofs, amp, saves):
+    """EN held high with the body tied straight to VSS, until the output guard powers down.
+
+    Returns the time from EN to power-down, the charge into the body up to then, and the
+    body current after it.
+    """
+    wave = bench.run("body_vss_direct", bench.header, T_EN + GUARD_WAIT, [(0, ofs)], amp, saves + ["i(vbody)"],
+                     body="VBODY body 0 0")
+    time = wave["time"]
+    stop = measure.burst_end(time, wave["v(xdut.pd)"], measure.run_start(time, wave["v(xdut.rst)"]))
+    if time[-1] < stop + AFTER_GUARD:
+        raise BenchError(f"body_vss_direct: the guard powered down at {stop * 1e6:.2f} us, too late to read after it")
+    charge = measure.charge(time, wave["i(vbody)"], 0, stop)
+    after = measure.average(time, wave["i(vbody)"], time[-1] - AFTER_GUARD, time[-1])
+    return stop - T_EN, charge, after
+
+
+def initial(voltages):
+    return ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in voltages.items()) + "\n"
 
 
 def amplitude_or_end(needed, readings):
@@ -473,10 +560,32 @@ def main(argv=None):
     print(f"burst_charge_pc = {charge * 1e12:.3f}")
     print(f"burst_average_ua = {abs(burst) * 1e6:.4f}")
 
-    for name, body in (("body_vref", f"VBODY body 0 {bench.vref}"), ("body_vss", "VBODY body 0 0")):
-        tied = bench.run(name, bench.header, READING + PERIOD, [(0, ofs)], amp.code, saves + ["i(vbody)"],
-                         body=body)
-        print(f"dc_{name}_ua = {bench.body_current(tied, READING) * 1e6:.4f}")
+    # body tied through the application circuit: VSS at every corner, with a reading of the
+    # electrode current; VREF and VDD at tt in short bursts
+    ties = [("vss", 0.0, True)]
+    if bench.corner == "tt":
+        ties += [("vref", bench.vref, False), ("vdd", bench.vdd(bench.header), False)]
+    worst = 0.0
+    for tie, level, read in ties:
+        body, window = application_burst(bench, f"body_{tie}", level, ofs, amp.code, saves, read)
+        print(f"charge_body_{tie}_pc = {body['burst_charge'] * 1e12:.3f}")
+        print(f"charge_body_{tie}_return_pc = {body['returned'] * 1e12:.3f}")
+        print(f"dc_body_{tie}_burst_ua = {abs(body['burst']) * 1e6:.4f}")
+        print(f"dc_body_{tie}_ua = {abs(body['cycle']) * 1e6:.6f}")
+        worst = max(worst, abs(body["cycle"]))
+        if window:
+            print(f"amp_body_tied_ua = {window['amp_ua']:.4f}")
+            print(f"sfdr_body_tied_db = {window['sfdr_db']:.3f}")
+            print(f"sfdr_body_tied_difference_db = {window['sfdr_difference_db']:.3f}")
+            print(f"dc_electrode_body_tied_ua = {abs(window['dc_ua']):.4f}")
+    print(f"dc_body_tied_ua = {worst * 1e6:.6f}")
+
+    # body tied straight to VSS: the output guard must power the macro down
+    if bench.corner == "tt":
+        stopped, charge, after = guard_trip(bench, ofs, amp.code, saves)
+        print(f"guard_power_down_us = {stopped * 1e6:.3f}")
+        print(f"charge_body_direct_nc = {charge * 1e9:.4f}")
+        print(f"dc_body_direct_after_na = {abs(after) * 1e9:.4f}")
 
     # every reading of this chain must start after the enable time
     for name, reading in bench.readings:
@@ -492,6 +601,7 @@ def print_corner(corner):
     print(f"sfdr_db = {corner['sfdr_db']:.3f}")
     print(f"dc_abs_ua = {abs(corner['dc_ua']):.4f}")
     print(f"amp_ua = {corner['amp_ua']:.4f}")
+    print(f"thd_2_33_pct = {corner['thd_pct']:.4f}")
     print(f"idd_ua = {corner['idd_ua']:.2f}")
     print(f"cm_mean_mv = {abs(corner['cm_mv']):.3f}")
 

@@ -19,7 +19,14 @@ import main as whole  # noqa: E402
 
 AMP_CODE = 7
 OFS_CODE = 15
+# the end of both code ranges where the model once read 3.5 dB below the transistors
+END_CORNER = "ss_cold"
+END_CODES = (0, 0)
+# the codes step in here, before RUN begins at about 23 us
+CODES_AT = 20e-6
 CLOCK_NS = 625.0
+CLOCK_NS_10K = 5 * CLOCK_NS
+START_10K = 250e-6
 DT_NS = 2.5
 ORDER = 7
 TRANSFER_SPAN = 0.3
@@ -264,41 +271,141 @@ def main(argv=None):
     blocks = Blocks(folder, header, netlist)
     model = Model(folder)
     start = whole.READING
+    lines = os.path.join(folder, "lines.txt")
+    model.run("lines", CLOCK_NS, 0, 70, lines=lines)
     if args.blocks_only:
-        block_runs(blocks, model, folder)
+        generator = concurrent.futures.Future()
+        generator.set_result(blocks.generator(lines))
+        block_runs(blocks, folder, generator)
         return 0
 
-    # the transistors at the same corner and codes run beside the block runs, in a folder of
-    # their own, as they need nothing from them
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(transistor_run, header, os.path.join(folder, "transistors"), start)
-        params = block_runs(blocks, model, folder)
-        wave, circuit, transistor_s = transistors.result()
-    transistor_amplitudes = measure.harmonics(wave["time"], wave["i(vmp)"], whole.F0, start, 1, 9)
-    return compare(model, params, start, circuit, transistor_amplitudes, transistor_s)
+    # The transistors start at once and take the trimmed codes before RUN begins. The
+    # model trims itself at 27 C and 1.8 V with the filters, C_F and the driver measured
+    # there, and the generator's weights from the corner, which the arrays' capacitor
+    # ratios set (doc/notes/model-trim-point.md).
+    point = whole.Bench(folder)
+    end = END_CODES if point.corner == END_CORNER else None
+    codes = concurrent.futures.Future()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        transistors = pool.submit(transistor_run, header, os.path.join(folder, "transistors"), start, codes, end)
+        generator = pool.submit(blocks.generator, lines)
+        try:
+            if point.same_as_trim_point():
+                params = block_runs(blocks, folder, generator)
+                codes.set_result(model_trim(model, params, start))
+            else:
+                point_folder = os.path.join(folder, "trim_point")
+                os.makedirs(point_folder, exist_ok=True)
+                point_params = block_runs(Blocks(point_folder, point.trim_header, netlist), point_folder, generator,
+                                          report=False)
+                codes.set_result(model_trim(model, point_params, start))
+                params = block_runs(blocks, folder, generator)
+        except BaseException as error:
+            if not codes.done():
+                codes.set_exception(error)
+            raise
+        waves, transistor_s = transistors.result()
+    return compare(model, params, start, codes.result(), waves, end, transistor_s)
 
 
-def transistor_run(header, folder, start):
-    """The whole circuit, with the window at `start`."""
+def model_trim(model, params, start):
+    """OFS and AMP codes from the model's own readings at the trim point, as a tester takes them.
+
+    A part that runs at 10 kHz is trimmed there (CLK at 320 kHz), with the same OFS code,
+    because the filters take about 15% less at 10 kHz and its AMP code differs.
+    """
+    readings = {}
+    for code in whole.OFFSET_CODES:
+        record, _ = model.run(f"trim_ofs{code}", CLOCK_NS, start * 1e6 - 1, start * 1e6 + 21, params,
+                              amp=whole.AMP_PROBE_CODE, ofs=code)
+        readings[code] = spectrum(record, whole.F0, start, 1) * 1e6
+    ofs = trim.offset_code([(code, readings[code][0]) for code in whole.OFFSET_CODES])
+    amp, needed = amplitude_trim(model, params, ofs, CLOCK_NS, start, readings[whole.OFFSET_CODES[0]][1])
+    amp_10k, needed_10k = amplitude_trim(model, params, ofs, CLOCK_NS_10K, START_10K)
+    print(f"model_ofs_code = {ofs}")
+    print(f"model_amp_code = {amp}")
+    print(f"model_amp_code_needed = {needed:.3f}")
+    print(f"model_amp_code_10k = {amp_10k}")
+    print(f"model_amp_code_10k_needed = {needed_10k:.3f}")
+    return ofs, amp, amp_10k
+
+
+def amplitude_trim(model, params, ofs, clock_ns, start, probe=None):
+    """The trim procedure's AMP code from a reading at the probe code and a read-back."""
+    frequency = 1e9 / (32 * clock_ns)
+    span = (start * 1e6 - 1, start * 1e6 + 1e6 / frequency + 1)
+    name = f"trim_{frequency / 1e3:.0f}k"
+    if probe is None:
+        record, _ = model.run(f"{name}_probe", clock_ns, *span, params, amp=whole.AMP_PROBE_CODE, ofs=ofs)
+        probe = spectrum(record, frequency, start, 1)[1] * 1e6
+    needed = trim.amplitude_needed(whole.AMP_PROBE_CODE, probe)
+    first = amplitude_or_end(needed, [(whole.AMP_PROBE_CODE, probe)], name)
+    record, _ = model.run(f"{name}_readback", clock_ns, *span, params, amp=first, ofs=ofs)
+    readback = spectrum(record, frequency, start, 1)[1] * 1e6
+    return amplitude_or_end(needed, [(whole.AMP_PROBE_CODE, probe), (first, readback)], name), needed
+
+
+def amplitude_or_end(needed, readings, name):
+    """The trim procedure's AMP code, or the nearest end code where it refuses the part.
+
+    At ff_hot no code reaches 50 uA at 10 kHz, and the model then runs at code 15.
+    """
+    try:
+        return trim.amplitude_trim(readings).code
+    except trim.TrimError as error:
+        code = min(max(int(round(needed)), 0), trim.AMP_CODES - 1)
+        print(f"model bench: {name}: the trim procedure refuses the model's part ({error}); it runs at code {code}",
+              file=sys.stderr)
+        return code
+
+
+def transistor_run(header, folder, start, codes, end):
+    """The whole circuit at the trimmed codes, with the window at `start`, then at the `end` codes.
+
+    The codes step while the integrator is still held in reset, where C_F holds no charge.
+    The end codes step at a zero of the staircase where AMP changes, as an AMP step must.
+    """
     os.makedirs(folder, exist_ok=True)
     bench = whole.Bench(folder)
     began = time.monotonic()
-    wave = bench.run("transistors", header, start + whole.PERIOD, [(0, OFS_CODE)], AMP_CODE, whole.SAVES,
-                     fine=start)
-    return wave, bench.window(wave, start), time.monotonic() - began
+    run = whole.Run(bench, "transistors", header, [(0, OFS_CODE)], AMP_CODE, whole.SAVES)
+    try:
+        run.advance(CODES_AT)
+        ofs, amp = codes.result()[:2]
+        run.switch(CODES_AT + whole.SWITCH_DELAY, ofs=ofs, amp=amp)
+        wave = run.advance(start + whole.PERIOD, start)
+        if measure.run_start(wave["time"], wave["v(xdut.rst)"]) < CODES_AT + 2 * whole.SWITCH_DELAY:
+            raise BenchError("RUN began before the trimmed codes stepped in")
+        waves = [(wave, start, bench.window(wave, start))]
+        if end:
+            if end[1] == amp:
+                at = wave["time"][-1] + whole.SWITCH_DELAY
+                end_start = at + whole.AFTER_SWITCH - whole.PERIOD
+            else:
+                at = run.next_zero(wave)
+                end_start = at + whole.AFTER_AMP_SWITCH - whole.PERIOD
+            run.switch(at, ofs=end[0], amp=end[1])
+            wave = run.advance(end_start + whole.PERIOD, end_start)
+            waves.append((wave, end_start, bench.window(wave, end_start)))
+    finally:
+        run.close()
+    return waves, time.monotonic() - began
 
 
-def block_runs(blocks, model, folder):
-    """The block simulations, and the model's parameter file written from them."""
-    lines = os.path.join(folder, "lines.txt")
-    model.run("lines", CLOCK_NS, 0, 70, lines=lines)
+def block_runs(blocks, folder, generator, report=True):
+    """The block simulations, and the model's parameter file written from them.
+
+    `generator` is the future of the generator's run, which the caller starts beside these.
+    """
     feedback, unit = blocks.feedback()
-    weights, settled = blocks.generator(lines)
     lpf = blocks.lpf()
     driver = blocks.core()
+    weights, settled = generator.result()
     params = os.path.join(folder, "stivra_model.params")
     write_params(params, weights, feedback, lpf, driver)
 
+    if not report:
+        return params
     ideal = unit * 0.9 / feedback[AMP_CODE] * 64
     print(f"generator_peak_mv = {1e3 * np.max(settled):.4f}")
     print(f"generator_gain_error_pct = {100 * (np.max(settled) / ideal - 1):.4f}")
@@ -311,21 +418,22 @@ def block_runs(blocks, model, folder):
     return params
 
 
-def compare(model, params, start, circuit, transistor_amplitudes, transistor_s):
-    # model at 50 kHz: the transistors' window, then eight periods for THD
-    record, model_s = model.run("model_50k", CLOCK_NS, start * 1e6 - 1, start * 1e6 + 8 * 20 + 1, params)
+def compare(model, params, start, codes, waves, end, transistor_s):
+    ofs, amp, amp_10k = codes
+    wave, _, circuit = waves[0]
+    transistor_amplitudes = spectrum((wave["time"], wave["i(vmp)"]), whole.F0, start, 1)
+
+    # model at 50 kHz and the trimmed codes: the transistors' window, then eight periods for THD
+    record, model_s = model.run("model_50k", CLOCK_NS, start * 1e6 - 1, start * 1e6 + 8 * 20 + 1, params, amp=amp,
+                                ofs=ofs)
     model_amplitudes = spectrum(record, whole.F0, start, 1)
     model_sfdr = measure.sfdr_db(model_amplitudes)
     thd = measure.thd_pct(spectrum(record, whole.F0, start, 8))
 
-    # model at 10 kHz, CLK at 320 kHz, at the AMP code nearest 50 uA there, as a user would set
-    # it: the filters take 15% less at 10 kHz than at 50 kHz
-    clock_10k = CLOCK_NS * 5
-    record_10k, _ = model.run("model_10k_probe", clock_10k, 249, 250 + 100 + 1, params)
-    probe_10k = spectrum(record_10k, 10e3, 250e-6, 1)[1] * 1e6
-    amp_10k = min(max(int(round(trim.amplitude_needed(AMP_CODE, probe_10k))), 0), trim.AMP_CODES - 1)
-    record_10k, _ = model.run("model_10k", clock_10k, 249, 250 + 8 * 100 + 1, params, amp=amp_10k)
-    at_10k = spectrum(record_10k, 10e3, 250e-6, 8)
+    # model at 10 kHz, CLK at 320 kHz, at the codes trimmed there
+    record_10k, _ = model.run("model_10k", CLOCK_NS_10K, START_10K * 1e6 - 1, START_10K * 1e6 + 8 * 100 + 1, params,
+                              amp=amp_10k, ofs=ofs)
+    at_10k = spectrum(record_10k, 10e3, START_10K, 8)
     sfdr_10k = measure.sfdr_db(at_10k)
 
     print(f"sfdr_model_db = {model_sfdr:.3f}")
@@ -338,14 +446,28 @@ def compare(model, params, start, circuit, transistor_amplitudes, transistor_s):
     for harmonic in (3, 5, 7, 9):
         for name, amplitudes in (("model", model_amplitudes), ("transistor", transistor_amplitudes)):
             print(f"hd{harmonic}_{name}_dbc = {-20 * np.log10(amplitudes[harmonic] / amplitudes[1]):.2f}")
-    print(f"amp_code_10k = {amp_10k}")
+    print(f"thd_2_33_model_1p_pct = {measure.thd_pct(model_amplitudes):.4f}")
+    print(f"thd_2_33_transistor_pct = {measure.thd_pct(transistor_amplitudes):.4f}")
     print(f"amp_10k_ua = {at_10k[1] * 1e6:.4f}")
     print(f"sfdr_10k_db = {sfdr_10k:.3f}")
     print(f"thd_2_33_pct = {thd:.5f}")
+
+    # one end of both code ranges, on its own window of the same transistor run
+    if end:
+        wave, end_start, circuit = waves[1]
+        record, _ = model.run("model_end", CLOCK_NS, end_start * 1e6 - 1, end_start * 1e6 + 21, params, amp=end[1],
+                              ofs=end[0])
+        at_end = spectrum(record, whole.F0, end_start, 1)
+        print(f"sfdr_model_end_db = {measure.sfdr_db(at_end):.3f}")
+        print(f"sfdr_transistor_end_db = {circuit['sfdr_db']:.3f}")
+        print(f"sfdr_delta_end_db = {abs(measure.sfdr_db(at_end) - circuit['sfdr_db']):.3f}")
+        print(f"amp_model_end_ua = {at_end[1] * 1e6:.4f}")
+        print(f"amp_transistor_end_ua = {circuit['amp_ua']:.4f}")
     span_us = start * 1e6 + 8 * 20 + 1
+    transistor_us = (waves[-1][1] + whole.PERIOD) * 1e6
     print(f"model_run_s = {model_s:.2f}")
     print(f"transistor_run_s = {transistor_s:.1f}")
-    print(f"model_speedup = {(transistor_s / (start * 1e6 + 20)) / (model_s / span_us):.0f}")
+    print(f"model_speedup = {(transistor_s / transistor_us) / (model_s / span_us):.0f}")
     return 0
 
 

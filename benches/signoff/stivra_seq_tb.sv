@@ -1,16 +1,19 @@
 // Self-checking testbench of stivra_seq. A cycle model of the intended sequence runs
 // beside the design and both are compared in each half clock; the outputs are also
 // checked for overlap, break-before-make and whole-period bursts on their own.
+// The guard cases hold the fault line for a set number of period ends.
 `timescale 1ns / 1ps
 
 module stivra_seq_tb;
 
   localparam real HALF = 312.5;
+  localparam integer TRIP_PERIODS = 3;
 
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       clk_lost = 1'b0;
   logic       clock_on = 1'b0;
+  logic       fault = 1'b0;
   logic [7:0] act_p, idle_p, act_n, idle_n;
   logic       rst, pd;
 
@@ -28,6 +31,10 @@ module stivra_seq_tb;
   integer     mode = 0;
   integer     step = 0;
   logic [1:0] sync = 2'b00;
+  logic [1:0] fault_sync = 2'b00;
+  integer     fault_count = 0;
+  logic       tripped = 1'b0;
+  integer     trips = 0;
   integer     run_steps = 0;
   logic [7:0] model_p, model_n;
   logic       model_rst_rise, model_rst_fall;
@@ -54,13 +61,17 @@ module stivra_seq_tb;
 
   integer next_mode, next_step;
 
-  task automatic advance(input logic en_now, output integer m, output integer s);
+  function automatic logic trips_now(input logic fault_now);
+    return mode == 2 && step == 31 && fault_now && fault_count == TRIP_PERIODS - 1;
+  endfunction
+
+  task automatic advance(input logic en_now, input logic fault_now, output integer m, output integer s);
     m = mode;
     s = (step + 1) % 32;
     case (mode)
       0: begin
         s = 0;
-        if (en_now) m = 1;
+        if (en_now && !tripped) m = 1;
       end
       1: if (!en_now) begin
         m = 0;
@@ -69,6 +80,10 @@ module stivra_seq_tb;
       2: if (step == 31 && !en_now) m = 3;
       3: if (step == 31) m = en_now ? 2 : 0;
     endcase
+    if (trips_now(fault_now)) begin
+      m = 0;
+      s = 0;
+    end
   endtask
 
   logic [7:0] cur_p, cur_n, nxt_p, nxt_n;
@@ -79,15 +94,28 @@ module stivra_seq_tb;
       mode = 0;
       step = 0;
       sync = 2'b00;
+      fault_sync = 2'b00;
+      fault_count = 0;
+      tripped = 1'b0;
     end else begin
-      advance(sync[1], next_mode, next_step);
+      advance(sync[1], fault_sync[1], next_mode, next_step);
       if (mode == 2 && next_mode != 2 && step != 31) begin
         failures++;
         $display("FAIL %0t: the model left a period at step %0d", $time, step);
       end
+      if (trips_now(fault_sync[1])) begin
+        trips++;
+        tripped = 1'b1;
+        fault_count = 0;
+      end else begin
+        if (!sync[1]) tripped = 1'b0;
+        if (mode == 0) fault_count = 0;
+        else if (mode == 2 && step == 31) fault_count = fault_sync[1] ? fault_count + 1 : 0;
+      end
       mode = next_mode;
       step = next_step;
       sync = {sync[0], en};
+      fault_sync = {fault_sync[0], fault};
     end
   end
 
@@ -97,7 +125,7 @@ module stivra_seq_tb;
     logic       er, nr;
     expected(mode, step, ep, en_exp, er);
     if (second_half) begin
-      advance(sync[1], next_mode, next_step);
+      advance(sync[1], fault_sync[1], next_mode, next_step);
       expected(next_mode, next_step, np, nn, nr);
       ep = ep & np;
       en_exp = en_exp & nn;
@@ -212,6 +240,26 @@ module stivra_seq_tb;
 
   always @(posedge clk) if (mode == 2) run_steps++; else if (mode == 0) run_steps = 0;
 
+  // guard cases, timed by clocks in RUN since the last idle
+  task automatic until_run_steps(input integer steps);
+    while (run_steps < steps) @(posedge clk);
+    #(HALF / 3);
+  endtask
+
+  task automatic expect_trips(input integer count, input string where);
+    if (trips !== count) begin
+      failures++;
+      $display("FAIL %0t: %0d trips after %s, %0d expected", $time, trips, where, count);
+    end
+  endtask
+
+  task automatic expect_running(input string where);
+    if (pd !== 1'b0 || mode != 2) begin
+      failures++;
+      $display("FAIL %0t: not running after %s", $time, where);
+    end
+  endtask
+
   task automatic pulse(input real width, input string name);
     @(posedge clk);
     #(HALF / 2);
@@ -246,6 +294,84 @@ module stivra_seq_tb;
     wait_idle("half-clock EN pulse across a rising edge");
     pulse(2 * HALF, "one-clock EN pulse");
     pulse(6 * HALF, "three-clock EN pulse");
+
+    // fault over one period end fewer than the trip count
+    #(HALF / 3);
+    en = 1'b1;
+    until_run_steps(16);
+    fault = 1'b1;
+    until_run_steps(16 + 32 * (TRIP_PERIODS - 1));
+    fault = 1'b0;
+    until_run_steps(16 + 32 * (TRIP_PERIODS + 2));
+    expect_running("a fault over two period ends");
+    expect_trips(0, "a fault over two period ends");
+    en = 1'b0;
+    wait_idle("a fault over two period ends");
+
+    // fault through the wait and two period ends: the wait's last step must not count
+    #(HALF / 3);
+    en = 1'b1;
+    fault = 1'b1;
+    until_run_steps(16 + 32 * (TRIP_PERIODS - 1));
+    fault = 1'b0;
+    until_run_steps(16 + 32 * (TRIP_PERIODS + 2));
+    expect_running("a fault through the wait");
+    expect_trips(0, "a fault through the wait");
+
+    // fault over the last two period ends and the whole drain, with EN back before the
+    // drain ends, so that RUN resumes
+    fault = 1'b1;
+    until_run_steps(16 + 32 * (TRIP_PERIODS + 3) + 4);
+    en = 1'b0;
+    while (mode != 3) @(posedge clk);
+    clocks(10);
+    #(HALF / 3);
+    en = 1'b1;
+    while (mode != 2) @(posedge clk);
+    clocks(4);
+    #(HALF / 3);
+    fault = 1'b0;
+    clocks(32 * (TRIP_PERIODS + 1));
+    expect_running("a fault through the drain");
+    expect_trips(0, "a fault through the drain");
+    en = 1'b0;
+    wait_idle("a fault through the drain");
+
+    // fault for the trip count: IDLE at once, held with EN high, fresh start after EN falls
+    begin : trip_case
+      integer clocks_to_trip;
+      #(HALF / 3);
+      en = 1'b1;
+      until_run_steps(16);
+      fault = 1'b1;
+      clocks_to_trip = 0;
+      while (pd !== 1'b1 && clocks_to_trip < 32 * (TRIP_PERIODS + 1)) begin
+        @(posedge clk);
+        clocks_to_trip++;
+      end
+      if (clocks_to_trip < 32 * (TRIP_PERIODS - 1) || clocks_to_trip > 32 * TRIP_PERIODS) begin
+        failures++;
+        $display("FAIL %0t: pd rose %0d clocks after the fault", $time, clocks_to_trip);
+      end
+      expect_trips(1, "a fault for the trip count");
+      clocks(2);
+      #(HALF / 2);
+      check_idle("a fault for the trip count");
+      clocks(100);
+      fault = 1'b0;
+      clocks(100);
+      #(HALF / 2);
+      check_idle("the fault's end with EN high");
+      en = 1'b0;
+      clocks(4);
+      #(HALF / 3);
+      en = 1'b1;
+      until_run_steps(32 * 2);
+      expect_running("EN low and high after a trip");
+      expect_trips(1, "EN low and high after a trip");
+      en = 1'b0;
+      wait_idle("EN low and high after a trip");
+    end
 
     // clock stop in RUN: the monitor fires, restart begins a whole period
     en = 1'b1;

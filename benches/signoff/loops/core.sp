@@ -6,6 +6,14 @@ VDD vdd 0 {vdd}
 VPD pd 0 0
 VHI hi 0 {vdd}
 
+* bias block as at the top, its other outputs into the diodes of the generator and filters
+.subckt bias_block vdd pd ib
+XBIAS vdd 0 pd ib_scgen ib_lpf1 ib_lpf2 ib stivra_bias
+XLGEN ib_scgen ib_scgen 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XLLPF1 ib_lpf1 ib_lpf1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+XLLPF2 ib_lpf2 ib_lpf2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+.ends
+
 .subckt load outp outn body
 RSP outp lp1 200
 RBP lp1 body 1k
@@ -20,7 +28,7 @@ RBODY body 0 1G
 .subckt swing vdd pd ofs0 ofs1 ofs2 ofs3 ofs4 dp sp dn sn op on b vd=0 acref=0
 VR vr 0 DC {vref} AC {acref}
 RV vr vref 1k
-IIB ib 0 10u
+XB vdd pd ib bias_block
 ECM cm 0 vcmd 0 1
 VDP dp cm DC {vd/2}
 VDN dn cm DC {-vd/2}

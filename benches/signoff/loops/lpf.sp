@@ -7,11 +7,14 @@ vpd PD 0 0
 vinp SRCP 0 {vref}
 vinn SRCN 0 {vref}
 
+* Each copy has its own bias block as at the top, with its generator and core outputs
+* into the diodes of those blocks.
 .subckt open_first VDD PD VREF_SRC VCMD_SRC SRCP SRCN vp=0 vn=0 ip=0 in=0
 rref VREF_SRC VREF 1k
 rcmd VCMD_SRC VCMD 10k
-ibias1 IB1 0 10u
-ibias2 IB2 0 10u
+xbias VDD 0 PD IBS IB1 IB2 IBC stivra_bias
+xlgen IBS IBS 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xlcore IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 rinp SRCP INP 1k
 rinn SRCN INN 1k
 xamp1 VDD 0 IB1 PD VREF CMS1 SUMP1 SUMN1 DRIVEN DRIVEP stivra_lpf_opamp
@@ -31,8 +34,9 @@ Cw_loadn OUTN 0 30f
 .subckt open_second VDD PD VREF_SRC VCMD_SRC SRCP SRCN vp=0 vn=0 ip=0 in=0
 rref VREF_SRC VREF 1k
 rcmd VCMD_SRC VCMD 10k
-ibias1 IB1 0 10u
-ibias2 IB2 0 10u
+xbias VDD 0 PD IBS IB1 IB2 IBC stivra_bias
+xlgen IBS IBS 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xlcore IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 rinp SRCP INP 1k
 rinn SRCN INN 1k
 xlpf1 VDD 0 IB1 PD VREF INP INN MIDP MIDN stivra_lpf

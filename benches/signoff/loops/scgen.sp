@@ -4,9 +4,14 @@
 VDD vdd 0 {vdd}
 VREFS vrefs 0 {vref}
 RREF vrefs vref 1k
-IB vdd ib 10u
 VPD spd 0 0
 RPD spd pd 1k
+
+* bias block as at the top, its other outputs into the diodes of the filters and core
+XBIAS vdd 0 pd ib ib_lpf1 ib_lpf2 ib_core stivra_bias
+XLLPF1 ib_lpf1 ib_lpf1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+XLLPF2 ib_lpf2 ib_lpf2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87
+XLCORE ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 VPDB spdb 0 {vdd}
 RPDB spdb pdb 1k
 

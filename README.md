@@ -12,6 +12,7 @@ CLK ─► seq (SV) ─ act/idle[P,N][7:0], rst, pd ─► scgen ─► lpf1 ─
 EN ───┘      ▲ clk_lost                            │                       │  reference, driver,
 VREF ─► bias (beta multiplier, start-up) ──────────┴── bias lines ─────────┘  R_S, trim DAC, CM loop
 AMP[3:0] ─► scgen C_F trim                         OFS[4:0] ─► core trim DAC
+OUTP/OUTN ─► guard (window comparator) ─ fault ─► seq
 ```
 
 A 32-phase sequencer steps two sine-weighted arrays of 64 MIM units into a fully
@@ -128,8 +129,12 @@ core extracted).
 | AMP[3:0] | input | feedback capacitor code, 0.8 to 1.2 C_F0 in equal steps |
 | OUTP, OUTN | output | differential current, common mode at VREF |
 
-The body (the node where the two electrode loads meet) must float or be AC-coupled,
-because a body tied to a fixed voltage takes the common-mode loop's correction current.
+The body (the node where the two electrode loads meet) floats on the bench. Where it may
+be tied to a fixed voltage, the electrodes are coupled through the datasheet's application
+circuit: two 220 nF in series with each electrode and 470 kOhm from each output to VREF.
+Wired straight, a tied body takes the common-mode loop's correction current as DC, and a
+body tied to VSS or VDD trips the output guard, which powers the macro down after three
+periods and holds it down until EN falls.
 
 ## Trim
 

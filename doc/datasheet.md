@@ -9,6 +9,7 @@ CLK ─► seq (SV) ─ act/idle[P,N][7:0], rst, pd ─► scgen ─► lpf1 ─
 EN ───┘      ▲ clk_lost                            │                       │  reference, driver,
 VREF ─► bias (beta multiplier, start-up) ──────────┴── bias lines ─────────┘  R_S, trim DAC, CM loop
 AMP[3:0] ─► scgen C_F trim                         OFS[4:0] ─► core trim DAC
+OUTP/OUTN ─► guard (window comparator) ─ fault ─► seq
 ```
 
 When EN rises the bias starts, the sequencer holds the generator in reset for 32 clocks and then runs. When EN falls the sequencer finishes the current period, so that every burst carries whole periods, drives the filter tail out for 32 clocks and powers the macro down. A clock monitor powers the macro down when no CLK edge has come for about 5 us.
@@ -145,7 +146,33 @@ The plot shows the amplitude and DC current at every pair of AMP and OFS codes a
 
 ## Application notes
 
-**Body node.** The body, the node where the two electrode loads meet, must float or be AC-coupled. The common-mode loop holds the mean of OUTP and OUTN at VREF, and a body tied to a fixed voltage takes the loop's correction current as DC through the tissue. In the clean-clone CI run of 2026-12-23 (main bench, whole circuit, extracted core) a body tied to VREF took 2.42 uA at tt (1.88 uA at ss_cold and 2.99 uA at ff_hot), and a body tied to VSS took 107 uA at tt, which pulls the outputs out of their range. Both are far above the 0.5 uA allowed for DC after trim.
+**Body node.** The body is the node where the two electrode loads meet. On the bench it floats, and the common-mode loop then carries no current through it. Wherever the body may touch a fixed voltage (a second instrument, a grounded electrode, or a fault), the macro must not be wired straight to the electrodes. The common-mode loop is a proportional loop that absorbs the sources' and sinks' imbalance (about 2.4 uA at tt) with an error of about 35 mV at the outputs, and a tied body takes that imbalance as DC. Wired straight, a body tied to VREF took 2.42 uA at tt, and one tied to VSS took 107 uA, because the outputs leave their range (CI run of commit 6dbcd41, main bench, extracted core).
+
+**Application circuit for a body that may be tied.** Couple each electrode through capacitors, and give each output a DC path of its own back to VREF:
+
+```
+OUTP ──┬── 220 nF ── 220 nF ── electrode P          OUTN ──┬── 220 nF ── 220 nF ── electrode N
+       └── 470 kOhm ── VREF                                └── 470 kOhm ── VREF
+```
+
+| Part | Value | Reason |
+|---|---|---|
+| Coupling capacitors | two 220 nF X7R in series per electrode | They block DC into the tissue. With two in series, one shorted part still leaves a capacitor in the path. 110 nF is 29 Ohm at 50 kHz, and it adds only voltage swing, because the output is a current. |
+| DC path | 470 kOhm from each output to VREF | It carries the trimmed offset (at most 0.5 uA, 0.24 V at the output) and holds each output at VREF while the macro is off. At 50 kHz it takes about 0.1% of the current on the bench load. |
+
+The capacitors do not stop the common-mode loop's imbalance from flowing at first. At every enable the imbalance charges the four capacitors until the outputs reach the loop's level, about 35 mV above VREF, with a time constant of a few milliseconds. So the body takes about 3 to 4 uA during a short burst, and a long burst displaces at most about 8 nC. That charge comes back through the 470 kOhm resistors after power-down with a time constant of 52 ms, and the only DC left in the tissue is the capacitors' leakage, 0.4 nA with 2.2 GOhm parts and the body at VSS.
+
+The main bench runs this circuit with the body tied to VSS at every corner, with a reading of the electrode current over one period, and to VREF and VDD at tt in short bursts. Each burst is followed by a 260 ms run with EN low and the clock stopped, in which the capacitors give their charge back. The rows body_tied_dc, body_tied_amplitude and body_tied_sfdr hold the net current over the burst and its return, and the electrode current's amplitude and SFDR. A run at tt (`signoff sim signoff/stivra.toml main --corner tt`, 2026-12-24, core extracted) gave:
+
+| Body tied to | Charge in the burst | Charge given back | Burst average | Net average over burst and return | Amplitude | SFDR |
+|---|---|---|---|---|---|---|
+| VSS (burst of 5 periods) | 254 pC | -166 pC | 3.19 uA | 0.34 nA | 50.46 uA | 63.0 dB |
+| VREF (burst of 2 periods) | 161 pC | -158 pC | 4.05 uA | 0.01 nA | | |
+| VDD (burst of 2 periods) | 161 pC | -243 pC | 4.05 uA | 0.32 nA | | |
+
+The charge given back includes the leakage over the 260 ms, which is why it exceeds the burst's own charge with the body at VDD. The amplitude and SFDR on the bench load at tt read 50.49 uA and 63.6 dB in the same run.
+
+**Output guard.** A window comparator inside the macro watches OUTP and OUTN and asserts a fault line while either output lies below 0.18 VDD or above 0.82 VDD, where a body tied straight to VSS or VDD puts them. Over the three corners it trips at 0.26 to 0.36 V and at 1.32 to 1.65 V, against a normal range of VREF +/- 0.3 V (guard bench, 2026-12-24). The sequencer samples the line at the end of every period while the macro runs. After three samples in a row it powers the macro down at once, without the drain, and keeps it down while EN stays high, so EN must fall and rise again to restart. With the body tied straight to VSS at tt, the macro powers down about 82 us after EN, having put about 8.4 nC into the body. A body tied straight to VREF keeps the outputs within a few mV of VREF and does not trip the guard, so its 2.4 uA is bounded only by the application circuit above. The guard draws 2.5 to 4.8 uA, and under 0.1 nA when powered down.
 
 **VREF.** Inside the core VREF drives only gates: the reference amplifier's input, which sets the driver's reference current, and the reference inputs of the common-mode DDA. The generator, however, switches its MIM arrays between VSS and VREF in every clock step, so VREF carries the arrays' switching charge, and it is also the common-mode reference of the generator and of the first filter. Every bench drives VREF from an ideal 0.9 V source through 1 kOhm, and the figures above hold for that source. No run has tried a higher source impedance, so no higher value is given as safe.
 

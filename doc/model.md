@@ -17,16 +17,18 @@ The generator's weights are measured rather than computed from the capacitors, b
 
 ## The model bench
 
-The `model` bench in `signoff/stivra.toml` runs the block simulations, then the model and its own whole-circuit transistor transient at OFS 15 and AMP 7, and compares them over the same period from 55 us. It prints the model's and the transistors' SFDR, amplitude, DC and harmonics 3 to 9, and its rows are:
+The `model` bench in `signoff/stivra.toml` judges the model where parts are shipped, at each corner's trimmed codes. It first trims the model itself, as a tester trims a part at 27 C and 1.8 V: block runs through a copy of the corner's header at that point give C_F, the filters and the driver there, the generator's weights come from the corner's own run, and the model then reads the DC at OFS 8 and 23 and the amplitude at AMP 7 and reads back the chosen AMP code, through the project's trim procedure. A part run at 10 kHz is trimmed the same way at 10 kHz, with the same OFS code. `doc/notes/model-trim-point.md` says why the generator's weights may come from the corner, and shows that the model chooses the codes that the main bench's transistor trim chooses.
+
+Its own whole-circuit transistor run starts at once and takes the trimmed codes at 20 us, while the integrator is still held in reset. The model and the transistors are then compared over the same period from 55 us at 50 kHz. At ss_cold the run goes on to AMP 0 and OFS 0, both ends of the code ranges, where the model's long records once read 3.5 dB below the transistors, and prints the agreement there too (sfdr_delta_end_db, without a row). The bench prints the model's and the transistors' SFDR, amplitude, DC, harmonics 3 to 9 and THD over harmonics 2 to 33 for that one period, and its rows are:
 
 | Row | Figure | Limit |
 |---|---|---|
 | model_agreement | sfdr_delta_db, model against transistors at 50 kHz | at most 3 dB |
-| sfdr_10k (stretch) | sfdr_10k_db, CLK at 320 kHz, 8 periods from 250 us | at least 50 dB |
+| sfdr_10k (stretch) | sfdr_10k_db, CLK at 320 kHz, 8 periods from 250 us, at the codes trimmed at 10 kHz | at least 50 dB |
 | thd_50k (stretch) | thd_2_33_pct, 8 periods from 55 us | at most 0.1% |
 | model_sfdr_50k (project) | sfdr_model_db, the model's own SFDR at 50 kHz | at least 50 dB |
 
-At 10 kHz the filters take 15% less amplitude than at 50 kHz, so the bench first reads the model at AMP 7 and then runs the 10 kHz record at the AMP code nearest 50 uA, as a user would set it (code 13 at tt).
+MODEL_RESULTS
 
 Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-23, commit 4340905):
 
@@ -58,4 +60,4 @@ The mismatch draw scales each segment's weights by the kit's MIM unit mismatch, 
 
 ## What the model leaves out
 
-The model has no supply or temperature of its own: its parameters are those of the corner they were measured at. It has no noise, no clock monitor or power-on reset (the testbench pulses clk_lost once), no start-up of the bias, and no common-mode loop, so it says nothing about enable time, the disabled current or a tied body. Its generator weights are measured at 1.6 MHz and reused at 320 kHz.
+The model has no supply or temperature of its own: its parameters are those of the corner they were measured at. It has no noise, no clock monitor or power-on reset (the testbench pulses clk_lost once), no start-up of the bias, no common-mode loop and no output guard (its fault line is held low), so it says nothing about enable time, the disabled current or a tied body. Its generator weights are measured at 1.6 MHz and reused at 320 kHz.

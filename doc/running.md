@@ -19,12 +19,14 @@ The design testbenches in `benches/design/` are not sign-off. They run through t
 | `make offset` | block offsets over 30 mismatch samples (scgen_offset, lpf_offset) | about 15 minutes on three cores |
 | `make core-offset` | per-device offset sensitivity and 40 samples of the core alone, recorded | |
 | `make offset-sweep` | untrimmed offset of the whole circuit over 50 samples at tt and ss_cold, recorded | about 40 minutes on six cores |
-| `make crossings` | every block bench at the seven crossing corners and the main bench at the four passive crossings | about an hour on three cores |
+| `make crossings` | every block bench at the eight crossing corners and the main bench at the four passive crossings | the block benches 45 minutes on two cores (2026-12-24), the main bench about half an hour more |
+| `make guard-tied` | the whole circuit at tt with the body tied straight to VSS and EN held high, until the output guard powers it down | about 3 minutes on one core |
 | `make res-noise` | thermal noise of res_high_po in `.noise`, recorded | |
 | `make scgen-zout` | the generator's output impedance and noise in the hold state, recorded | |
 | `make zout-sweep` | output impedance from 1 kHz to 10 MHz at tt, extracted and schematic core, for the datasheet plot | |
 | `make model-records` | the model's block runs at three corners, then 512 code pairs a corner, 64-period spectra and the trim over 200 mismatch draws, recorded | about 15 minutes on three cores |
 | `make solver-study` | the main bench's first run, to its second offset reading, under each solver setting against the default solver, recorded | about 30 minutes on three cores |
+| `make speed-reference` | the solver study's klu trim run alone at ff_hot, whose CPU time compares this machine's speed with others | about 3 minutes on one core |
 
 The res-noise and scgen-zout checks stand behind the noise estimate. `make model-records` runs `tools/model_records.py` after its block runs.
 
