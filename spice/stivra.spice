@@ -59,7 +59,7 @@ XLPF2 VDD VSS ib_lpf2 pd vcmd lpf1_p lpf1_n lpf2_p lpf2_n stivra_lpf
 XCORE VDD VSS VREF ib_core pd lpf2_p lpf2_n vcmd OFS0 OFS1 OFS2 OFS3 OFS4 OUTP OUTN stivra_core
 
 * output guard, biased from the core's input diode
-XGUARD VDD VSS pd ib_core OUTP OUTN fault stivra_guard
+XGUARD VDD VSS pd en_i ib_core OUTP OUTN fault stivra_guard
 
 * wiring between blocks, about 200 um a net
 Cw_gen_p gen_p VSS 20f

@@ -27,7 +27,7 @@ VOFS4 ofs4 0 {vdd*floor(ofs/16)}
 XCORE vdd 0 vref ib_core pd inp inn vcmd ofs0 ofs1 ofs2 ofs3 ofs4 outp outn stivra_core
 * the guard's own supply, for its current
 VDDG vddg 0 {vdd}
-XGUARD vddg 0 pd ib_core outp outn fault stivra_guard
+XGUARD vddg 0 pd vddg ib_core outp outn fault stivra_guard
 CRP outp 0 200f
 CRN outn 0 200f
 
@@ -45,8 +45,8 @@ VBODY tie 0 0
 * side's range in 200 us, slow enough that the comparators follow within a few mV
 VSWP swp 0 PWL(0 0.2 200u 0.46 201u 1.3 401u 1.76)
 VFIX fix 0 {vref}
-XPROBE1 vdd 0 pd ib_core swp fix fault_one stivra_guard
-XPROBE2 vdd 0 pd ib_core swp swp fault_both stivra_guard
+XPROBE1 vdd 0 pd vdd ib_core swp fix fault_one stivra_guard
+XPROBE2 vdd 0 pd vdd ib_core swp swp fault_both stivra_guard
 
 .control
 save v(vdd) v(vref) v(swp) v(outp) v(outn) v(fault) v(fault_one) v(fault_both) v(xguard.vlo) v(xguard.vhi) i(vbody) i(vddg)

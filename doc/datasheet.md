@@ -195,3 +195,6 @@ The core (driver, sense resistors, trim DAC and common-mode loop) is drawn, and 
 - The macro's own area and pin placement are not given, because only the core is drawn.
 - No source impedance of VREF other than 1 kOhm has been run.
 - The output impedance against frequency is shown at tt only.
+- The THD over harmonics 2 to 33 from the model misses its stretch limit of 0.1% at ss_cold, where the trim puts the part at AMP 0: the model reads 0.107% there, and the transistors 0.094% over the same period.
+- The output guard and the application circuit run at the three corners without mismatch samples, and the guard is a schematic. With the application circuit, the VREF and VDD ties run at tt only.
+- The output guard does not catch a body tied straight to VREF, which keeps the outputs in range; only the application circuit bounds that case.
