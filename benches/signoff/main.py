@@ -30,7 +30,6 @@ FINAL_AFTER = 100e-6
 SHORT_BURST = 25e-6
 # the application circuit gives back a burst's charge with 470 kOhm / 2 and 2 x 110 nF, 52 ms
 RETURN_TIME = 0.26
-# hazard: the trapezoidal rule rings on the loads' 10 us poles at this step, so the return runs Gear
 RETURN_STEP = 200e-6
 # the guard trips at the third period end in RUN, about 82 us after EN
 GUARD_WAIT = 95e-6
@@ -81,22 +80,24 @@ SOURCES = """\
 VDD vdd 0 {{vdd}}
 VVREF vref_source 0 {vref}
 RVREF vref_source vref 1k
-{clock}
+VCLK clk_source 0 PULSE(0 {{vdd}} 0 2n 2n 310.5n 625n)
 RCLK clk_source clk 100
 VEN en_source 0 PWL({en_pwl})
 REN en_source en 100
 {pins}
 XDUT vdd 0 clk en vref ofs0 ofs1 ofs2 ofs3 ofs4 amp0 amp1 amp2 amp3 outp outn stivra
 {coupling}
-* bench load
+{load}
+{body}
+"""
+
+LOAD = """* bench load
 RSP load_p mid_p 200
 RBP mid_p body 1k
 CBP mid_p body 10n
 RSN load_n mid_n 200
 RBN mid_n body 1k
-CBN mid_n body 10n
-{body}
-"""
+CBN mid_n body 10n"""
 
 # outputs straight onto the electrodes
 DIRECT = """
@@ -144,10 +145,6 @@ def code_sources(name, width, schedule):
         lines.append(f"V{name}{bit} {name}{bit}_source 0 PWL({code_points(schedule, bit, '{vdd}')})")
         lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} 1k")
     return "\n".join(lines)
-
-
-CLOCK = "VCLK clk_source 0 PULSE(0 {vdd} 0 2n 2n 310.5n 625n)"
-STOPPED = "VCLK clk_source 0 0"
 
 
 def enable_pwl(stop_at=None):
@@ -253,7 +250,7 @@ class Run:
     """
 
     def __init__(self, bench, name, header, ofs_schedule, amp_code, saves, body=FLOATING, en_stop=None,
-                 solver=SOLVER, tmax=TMAX, coupling=DIRECT, clock=CLOCK, enabled=True, tstop=TSTOP):
+                 solver=SOLVER, tmax=TMAX, coupling=DIRECT):
         self.bench = bench
         self.name = name
         self.saves = saves
@@ -265,8 +262,8 @@ class Run:
         self.data = os.path.join(bench.folder, f"{name}.dat")
         self.log = os.path.join(bench.folder, f"{name}.log")
         pins = "\n".join([code_sources("ofs", 5, self.schedule["ofs"]), code_sources("amp", 4, self.schedule["amp"])])
-        sources = SOURCES.format(vref=bench.vref, en_pwl=enable_pwl(en_stop) if enabled else "0 0", pins=pins,
-                                 body=body, coupling=coupling, clock=clock)
+        sources = SOURCES.format(vref=bench.vref, en_pwl=enable_pwl(en_stop), pins=pins, body=body,
+                                 coupling=coupling, load=LOAD)
         # the deck's own .tran, started with run, so that an option set while paused holds
         # when the run resumes (a tran command runs a copy of the options)
         text = f"""* stivra main bench, {name}
@@ -275,7 +272,7 @@ class Run:
 .include {os.path.join(ROOT, 'spice', 'stivra.spice')}
 .model stivra_seq_model d_cosim simulation="ivlng" sim_args=["{bench.vvp}"]
 {solver}
-.tran 10n {tstop:.9g} 0 {tmax:.9g}
+.tran 10n {TSTOP:.9g} 0 {tmax:.9g}
 {sources}
 .end
 """
@@ -367,8 +364,8 @@ def application_burst(bench, name, level, ofs, amp, saves, read):
     With `read`, EN falls after one period read from READING, and the window figures of the
     electrode current come back too. Otherwise EN falls soon after RUN begins, and the
     burst is one period and the drain. The return run starts from the burst's last state
-    with EN low and the clock stopped, long enough for the coupling capacitors to give
-    back what the burst put on them.
+    and lasts long enough for the coupling capacitors to give back what the burst put on
+    them.
     """
     en_stop = READING + PERIOD + 0.3e-6 if read else T_EN + SHORT_BURST
     body = f"VBODY body 0 {level:g}"
@@ -394,14 +391,20 @@ def application_burst(bench, name, level, ofs, amp, saves, read):
     burst_charge, burst = measure.burst_average(wave["time"], wave["i(vbody)"], wave["v(xdut.rst)"],
                                                 wave["v(xdut.pd)"])
 
+    # After power-down the outputs carry at most the disabled current (the off bench reads
+    # about 1 nA), so the return runs on the application circuit alone. A whole-circuit deck
+    # here started its operating point with the macro enabled and, at ss_cold, lost the
+    # burst's last state (doc/notes/main-body-return.md).
     last = {node: wave[f"v({node})"][-1] for node in held}
-    back = Run(bench, f"{name}_return", bench.header, [(0, ofs)], amp, ["i(vbody)"], body=body,
-               coupling=APPLICATION + initial(last), clock=STOPPED, enabled=False, tstop=RETURN_TIME,
-               tmax=RETURN_STEP, solver=f"{SOLVER} method=gear")
-    try:
-        tail = back.advance(RETURN_TIME)
-    finally:
-        back.close()
+    deck = os.path.join(bench.folder, f"{name}_return.sp")
+    data = f"{name}_return.dat"
+    with open(deck, "w") as handle:
+        handle.write(RETURN_DECK.format(name=name, vref=bench.vref, application=APPLICATION, load=LOAD, body=body,
+                                        initial=initial(last), stop=RETURN_TIME, step=RETURN_STEP, data=data))
+    ngspice.run(deck, data=[data])
+    tail = ngspice.read_table(os.path.join(bench.folder, data))
+    if tail["time"][-1] < RETURN_TIME * (1 - 1e-9):
+        raise BenchError(f"{name}_return stopped at {tail['time'][-1]:.4g} s")
     returned = measure.charge(tail["time"], tail["i(vbody)"], 0, RETURN_TIME)
     cycle = (burst_charge + returned) / (wave["time"][-1] + RETURN_TIME)
     return {"burst_charge": burst_charge, "burst": burst, "returned": returned, "cycle": cycle}, window
@@ -422,6 +425,25 @@ def guard_trip(bench, ofs, amp, saves):
     charge = measure.charge(time, wave["i(vbody)"], 0, stop)
     after = measure.average(time, wave["i(vbody)"], time[-1] - AFTER_GUARD, time[-1])
     return stop - T_EN, charge, after
+
+
+RETURN_DECK = """* stivra main bench, {name}: the application circuit once the macro is off
+VVREF vref_source 0 {vref}
+RVREF vref_source vref 1k
+{application}
+{load}
+{body}
+{initial}
+* hazard: the trapezoidal rule rings on the loads' 10 us poles at this step
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.9g} {stop:.9g} 0 {step:.9g}
+wrdata {data} i(vbody)
+.endc
+.end
+"""
 
 
 def initial(voltages):

@@ -172,7 +172,7 @@ The main bench runs this circuit with the body tied to VSS at every corner, with
 
 The charge given back includes the leakage over the 260 ms, which is why it exceeds the burst's own charge with the body at VDD. The amplitude and SFDR on the bench load at tt read 50.49 uA and 63.6 dB in the same run.
 
-**Output guard.** A window comparator inside the macro watches OUTP and OUTN and asserts a fault line while either output lies below 0.18 VDD or above 0.82 VDD, where a body tied straight to VSS or VDD puts them. Over the three corners it trips at 0.26 to 0.36 V and at 1.32 to 1.65 V, against a normal range of VREF +/- 0.3 V (guard bench, 2026-12-24). The sequencer samples the line at the end of every period while the macro runs. After three samples in a row it powers the macro down at once, without the drain, and keeps it down while EN stays high, so EN must fall and rise again to restart. With the body tied straight to VSS at tt, the macro powers down about 82 us after EN, having put about 8.4 nC into the body. A body tied straight to VREF keeps the outputs within a few mV of VREF and does not trip the guard, so its 2.4 uA is bounded only by the application circuit above. The guard draws 2.5 to 4.8 uA, and under 0.1 nA when powered down.
+**Output guard.** A window comparator inside the macro watches OUTP and OUTN and asserts a fault line while EN is high and either output lies below 0.18 VDD or above 0.82 VDD, where a body tied straight to VSS or VDD puts them. Over the three corners it trips at 0.26 to 0.36 V and at 1.32 to 1.65 V, against a normal range of VREF +/- 0.3 V (guard bench, 2026-12-24). The sequencer samples the line at the end of every period while the macro runs. After three samples in a row it powers the macro down at once, without the drain, and keeps it down while EN stays high, so EN must fall and rise again to restart. With the body tied straight to VSS at tt, the macro powers down about 82 us after EN, having put about 8.4 nC into the body. A body tied straight to VREF keeps the outputs within a few mV of VREF and does not trip the guard, so its 2.4 uA is bounded only by the application circuit above. The guard draws 2.5 to 4.8 uA, and under 0.1 nA when powered down.
 
 **VREF.** Inside the core VREF drives only gates: the reference amplifier's input, which sets the driver's reference current, and the reference inputs of the common-mode DDA. The generator, however, switches its MIM arrays between VSS and VREF in every clock step, so VREF carries the arrays' switching charge, and it is also the common-mode reference of the generator and of the first filter. Every bench drives VREF from an ideal 0.9 V source through 1 kOhm, and the figures above hold for that source. No run has tried a higher source impedance, so no higher value is given as safe.
 
