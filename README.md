@@ -33,17 +33,18 @@ and the index page of `doc/` lists the other documents.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-24 (commit 6dbcd41). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
-31 of its rows met, its three stretch rows within their limits too, and its three planted
-faults caught, `signoff/stivra_core.toml` ended SIGNOFF PASS, and `signoff/stivra_crossings.toml` ended
-SIGNOFF OPEN with its two amplitude rows unmet, recorded as out of reach and listed in
-`signoff/pending`. The core is the extracted layout in every bench that holds it. The bias, generator,
-filters and buffers are schematics, and the sequencer is co-simulated in Icarus. The main
-bench trims each corner and each of six fixed-seed mismatch samples at 27 C and 1.8 V,
-then runs the corner with those codes. Samples give the range over the 18. Rows marked
-"project" are the project's own and the others are the specification's. The model's rows
-are marked as such, and the sequencer's rows come from its RTL and its routed netlist.
-Every other figure comes from transistors.
+2026-12-24 (commit 47cf583). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+39 of its rows met and its three planted faults caught. Of its three stretch rows, thd_50k
+missed its limit at ss_cold (0.107% from the model), which `signoff/pending` records, and the
+other two met theirs. `signoff/stivra_core.toml` ended SIGNOFF PASS, and
+`signoff/stivra_crossings.toml` ended SIGNOFF OPEN with its two amplitude rows unmet,
+recorded as out of reach and listed in `signoff/pending`. The core is the extracted layout in
+every bench that holds it. The bias, generator, filters, output guard and buffers are
+schematics, and the sequencer is co-simulated in Icarus. The main bench trims each corner and
+each of six fixed-seed mismatch samples at 27 C and 1.8 V, then runs the corner with those
+codes. Samples give the range over the 18. Rows marked "project" are the project's own and
+the others are the specification's. The model's rows are marked as such, and the sequencer's
+rows come from its RTL and its routed netlist. Every other figure comes from transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples (18) |
 |---|---|---|---|---|---|
@@ -53,32 +54,56 @@ Every other figure comes from transistors.
 | Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 50.49 | 49.48 | 50.27 | 49.30 to 50.46 |
 | Amplitude at the corner (amplitude) | 46 to 54 uA | 50.49 | 51.18 | 48.29 | 48.10 to 51.37 |
 | Chosen codes OFS / AMP (needed AMP code) | | 15 / 6 (6.43) | 15 / 0 (-0.30) | 15 / 15 (15.15) | OFS 11 to 17 |
-| Output impedance of each side, extracted (output_impedance) | at least 1 MOhm | 1.69 | 1.28 | 1.35 | |
+| Output impedance of each side, extracted (output_impedance) | at least 1 MOhm | 1.67 | 1.25 | 1.69 | |
 | Enable to amplitude within 2% (enable_time) | at most 100 us | 42.5 | 46.9 | 42.5 | |
-| Supply current (supply_current) | at most 850 uA at tt | 656 | 515 | 872 | |
-| Current out of an output with EN low (disabled_current) | at most 10 nA | 2.35 | 2.14 | 1.97 | |
-| Phase margin, generator (stability_scgen) | at least 45 deg | 60.1 | 60.0 | 63.3 | |
-| Phase margin, filters (stability_lpf) | at least 45 deg | 66.5 | 68.5 | 63.1 | |
-| Phase margin, driver and reference (stability_driver) | at least 45 deg | 60.8 | 61.6 | 60.8 | |
-| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.1 | 67.2 | 65.9 | |
+| Supply current (supply_current) | at most 850 uA at tt | 659 | 517 | 877 | |
+| Current out of an output with EN low (disabled_current) | at most 10 nA | 0.29 | 0.26 | 1.01 | |
+| Phase margin, generator (stability_scgen) | at least 45 deg | 60.3 | 66.8 | 56.6 | |
+| Phase margin, filters (stability_lpf) | at least 45 deg | 66.6 | 69.0 | 62.0 | |
+| Phase margin, driver and reference (stability_driver) | at least 45 deg | 60.8 | 63.0 | 59.8 | |
+| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.0 | 64.6 | 68.3 | |
 | Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
-| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.68 | 0.59 | 0.59 | |
-| SFDR at 10 kHz, model, stretch (sfdr_10k) | at least 50 dB | 61.7 | 56.5 | 61.3 | |
-| THD over harmonics 2 to 33, model, stretch (thd_50k) | at most 0.1% | 0.073 | 0.064 | 0.0995 | |
+| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.62 | 1.37 | 0.72 | |
+| SFDR at 10 kHz, model, stretch (sfdr_10k) | at least 50 dB | 61.7 | 58.1 | 61.3 | |
+| THD over harmonics 2 to 33, model, stretch (thd_50k) | at most 0.1% | 0.075 | 0.107 (missed) | 0.084 | |
 | Sequencer testbench failures, unknown outputs after reset (sequencer_bench, sequencer_reset) | 0, 0 | 0, 0 | | | |
 | Routing violations of the sequencer, stock flow (sequencer_route) | 0 | 0 | | | |
-| Worst setup and hold slack at slow and fast, 5% derate (sequencer_slack) | at least 0 ns | 0.209 | | | |
+| Worst setup and hold slack at slow and fast, 5% derate (sequencer_slack) | at least 0 ns | 0.210 | | | |
 | Average current of a whole burst, enable to power-down, project (burst_charge) | at most 0.5 uA | 0.144 | 0.128 | 0.164 | |
 | Supply at which the power-on reset lets go, 1 ms ramp, project (power_on_reset) | 1.0 to 1.55 V | 1.21 | 1.34 | 1.05 | |
 | Clock-loss timeout, project (clock_monitor_timeout) | 3 to 8 us | 5.35 | 7.36 | 3.76 | |
 | Settled bias current after each start-up case, project (bias_current) | 5 to 20 uA | 9.86 | 6.99 | 14.39 | |
-| Common-mode correction range less twice its use, per sink, over the samples, project (cm_correction_range) | at least 0 uA | 5.04 to 6.82 | 4.12 to 5.67 | 3.88 to 5.57 | |
+| Common-mode correction range less twice its use, per sink, over the samples, project (cm_correction_range) | at least 0 uA | 5.79 to 6.81 | 3.73 to 5.80 | 5.49 to 7.47 | |
 | SFDR at OFS 0 and 31, crossing configuration, project (sfdr_ofs_ends) | at least 50 dB | | 61.2 | 58.9 at slow-hot | |
 | Routed netlist on the sequencer testbench: failures, unknown outputs, project (sequencer_gate_bench, sequencer_gate_reset) | 0, 0 | 0, 0 | | | |
-| SFDR at 50 kHz, model, project (model_sfdr_50k) | at least 50 dB | 64.6 | 65.0 | 62.5 | |
+| SFDR at 50 kHz, model, project (model_sfdr_50k) | at least 50 dB | 64.3 | 60.0 | 65.2 | |
 | Output current noise, 10 Hz to 1 kHz either side of 50 kHz, estimate, project, stretch (noise_band) | at most 35 nA | 3.35 | 2.79 | 4.04 | |
+| Current into a body tied through the application circuit, net over a burst and its return, project (body_tied_dc) | at most 0.5 uA | 0.0003 | 0.0003 | 0.0003 | |
+| Electrode current amplitude, body tied to VSS through the application circuit, project (body_tied_amplitude) | 46 to 54 uA | 50.46 | 51.15 | 48.26 | |
+| Electrode current SFDR, body tied to VSS through the application circuit, project (body_tied_sfdr) | at least 50 dB | 63.0 | 52.1 | 64.3 | |
+| EN to power-down by the output guard, body tied straight to VSS, project (guard_power_down) | at most 100 us | 81.8 | | | |
+| Output guard: trips with the body tied to VSS and VDD, quiet when floating or tied to VREF, project (guard_trips_tied, guard_quiet_floating) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | |
+| Guard trip points outside VREF +/- 0.3 V, outputs beyond them when tied, project (guard_window_margin, guard_tied_margin) | at least 50 mV | 274, 219 | 124, 201 | 244, 234 | |
+| Output impedance at four crossings, extracted, project (output_impedance_crossings) | at least 1 MOhm | | | | 1.16 at fast_rc_high (crossing record) |
 
 ### Run time, and the figures before and after
+
+The CI run of commit 47cf583 took 43 min 32 s on 8 cores, and its children used 16409 s of
+user and 184 s of system time (`/usr/bin/time -v` around `.ci/run`): 276.5 core-minutes.
+The run of commit 9f8ed5f before it, with the same benches but for the tied-body return
+run, took 36 min 14 s and 234.5 core-minutes. This machine is slower than the one of the
+runs below: the solver study's klu trim run at ff_hot (`make speed-reference`, run on the
+same machine that day, partly beside the first minutes of the CI run) took 228.4 s of CPU
+against 159.1 s there. Scaled by that ratio, the last run is about 30 minutes and 193
+core-minutes at the reference speed, within the 200 allowed but above the 165 aimed at.
+The additions of this change account for most of it: the tied-body bursts, the guard's
+whole-circuit run and its block bench, the model's trim-point block runs and its window at
+the code ends (run again by the planted fault), the bias block in the clock-monitor and
+stability decks, and the crossing configuration's zout runs. None of them was cut.
+
+The paragraphs and the table below compare the run of commit 6dbcd41 with an earlier one and
+are kept as they were.
+
 
 The CI run above took 24 min 23 s on 8 cores, and its children used 9116 s of user and
 128 s of system time (`/usr/bin/time -v` around `.ci/run`): 154.1 core-minutes. The
