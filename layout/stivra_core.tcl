@@ -469,7 +469,7 @@ trunks
 
 # ports and the inner nets that benches probe
 foreach net {VDD VSS VREF IB PD INP INN VCMD OFS0 OFS1 OFS2 OFS3 OFS4 OUTP OUTN
-             A B gp gn ref nc PG nb nbias pbc vcasc sp sn} {
+             A B gp gn ref yref nc PG nb nbias pbc vcasc sp sn} {
   pin $net
 }
 

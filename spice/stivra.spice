@@ -1,5 +1,40 @@
 * stivra: top netlist
 
+* stivra_analog: every analog block of the macro and the wiring between them, driven by the
+* sequencer's buffered lines
+
+.subckt stivra_analog VDD VSS VREF CLK EN RST PD OFS0 OFS1 OFS2 OFS3 OFS4 AMP0 AMP1 AMP2 AMP3
++ ACTP0 ACTP1 ACTP2 ACTP3 ACTP4 ACTP5 ACTP6 ACTP7 IDLEP0 IDLEP1 IDLEP2 IDLEP3 IDLEP4 IDLEP5 IDLEP6 IDLEP7 ACTN0 ACTN1 ACTN2 ACTN3 ACTN4 ACTN5 ACTN6 ACTN7 IDLEN0 IDLEN1 IDLEN2 IDLEN3 IDLEN4 IDLEN5 IDLEN6 IDLEN7
++ OUTP OUTN CLK_LOST FAULT
+
+* analog chain
+XBIAS VDD VSS PD ib_scgen ib_lpf1 ib_lpf2 ib_core stivra_bias
+XSCGEN VDD VSS VREF ib_scgen PD RST CLK AMP0 AMP1 AMP2 AMP3
++ ACTP0 ACTP1 ACTP2 ACTP3 ACTP4 ACTP5 ACTP6 ACTP7 IDLEP0 IDLEP1 IDLEP2 IDLEP3 IDLEP4 IDLEP5 IDLEP6 IDLEP7 ACTN0 ACTN1 ACTN2 ACTN3 ACTN4 ACTN5 ACTN6 ACTN7 IDLEN0 IDLEN1 IDLEN2 IDLEN3 IDLEN4 IDLEN5 IDLEN6 IDLEN7 gen_p gen_n CLK_LOST stivra_scgen
+XLPF1 VDD VSS ib_lpf1 PD VREF gen_p gen_n lpf1_p lpf1_n stivra_lpf
+XLPF2 VDD VSS ib_lpf2 PD vcmd lpf1_p lpf1_n lpf2_p lpf2_n stivra_lpf
+XCORE VDD VSS VREF ib_core PD lpf2_p lpf2_n vcmd OFS0 OFS1 OFS2 OFS3 OFS4 OUTP OUTN stivra_core
+
+* output guard, biased from the core's input diode
+XGUARD VDD VSS PD EN ib_core OUTP OUTN FAULT stivra_guard
+
+* wiring between blocks, about 200 um a net
+Cw_gen_p gen_p VSS 20f
+Cw_gen_n gen_n VSS 20f
+Cw_lpf1_p lpf1_p VSS 20f
+Cw_lpf1_n lpf1_n VSS 20f
+Cw_lpf2_p lpf2_p VSS 20f
+Cw_lpf2_n lpf2_n VSS 20f
+* VCMD also runs along the core's reference branch
+Cw_vcmd vcmd VSS 120f
+* outputs, about 1 mm from the core to the macro edge
+Cw_outp OUTP VSS 200f
+Cw_outn OUTN VSS 200f
+Cw_pd PD VSS 40f
+Cw_rst RST VSS 20f
+Cw_fault FAULT VSS 20f
+.ends stivra_analog
+
 .subckt stivra VDD VSS CLK EN VREF OFS0 OFS1 OFS2 OFS3 OFS4 AMP0 AMP1 AMP2 AMP3 OUTP OUTN
 
 * input buffers
@@ -50,30 +85,8 @@ XBIDLEN7 l_idlen7 VSS VSS VDD VDD IDLEN7 sky130_fd_sc_hd__buf_2
 XBRST l_rst VSS VSS VDD VDD rst sky130_fd_sc_hd__buf_2
 XBPD l_pd VSS VSS VDD VDD pd sky130_fd_sc_hd__buf_2
 
-* analog chain
-XBIAS VDD VSS pd ib_scgen ib_lpf1 ib_lpf2 ib_core stivra_bias
-XSCGEN VDD VSS VREF ib_scgen pd rst clk_i AMP0 AMP1 AMP2 AMP3
-+ ACTP0 ACTP1 ACTP2 ACTP3 ACTP4 ACTP5 ACTP6 ACTP7 IDLEP0 IDLEP1 IDLEP2 IDLEP3 IDLEP4 IDLEP5 IDLEP6 IDLEP7 ACTN0 ACTN1 ACTN2 ACTN3 ACTN4 ACTN5 ACTN6 ACTN7 IDLEN0 IDLEN1 IDLEN2 IDLEN3 IDLEN4 IDLEN5 IDLEN6 IDLEN7 gen_p gen_n clk_lost stivra_scgen
-XLPF1 VDD VSS ib_lpf1 pd VREF gen_p gen_n lpf1_p lpf1_n stivra_lpf
-XLPF2 VDD VSS ib_lpf2 pd vcmd lpf1_p lpf1_n lpf2_p lpf2_n stivra_lpf
-XCORE VDD VSS VREF ib_core pd lpf2_p lpf2_n vcmd OFS0 OFS1 OFS2 OFS3 OFS4 OUTP OUTN stivra_core
-
-* output guard, biased from the core's input diode
-XGUARD VDD VSS pd en_i ib_core OUTP OUTN fault stivra_guard
-
-* wiring between blocks, about 200 um a net
-Cw_gen_p gen_p VSS 20f
-Cw_gen_n gen_n VSS 20f
-Cw_lpf1_p lpf1_p VSS 20f
-Cw_lpf1_n lpf1_n VSS 20f
-Cw_lpf2_p lpf2_p VSS 20f
-Cw_lpf2_n lpf2_n VSS 20f
-* VCMD also runs along the core's reference branch
-Cw_vcmd vcmd VSS 120f
-* outputs, about 1 mm from the core to the macro edge
-Cw_outp OUTP VSS 200f
-Cw_outn OUTN VSS 200f
-Cw_pd pd VSS 40f
-Cw_rst rst VSS 20f
-Cw_fault fault VSS 20f
+* analog blocks
+XANALOG VDD VSS VREF clk_i en_i rst pd OFS0 OFS1 OFS2 OFS3 OFS4 AMP0 AMP1 AMP2 AMP3
++ ACTP0 ACTP1 ACTP2 ACTP3 ACTP4 ACTP5 ACTP6 ACTP7 IDLEP0 IDLEP1 IDLEP2 IDLEP3 IDLEP4 IDLEP5 IDLEP6 IDLEP7 ACTN0 ACTN1 ACTN2 ACTN3 ACTN4 ACTN5 ACTN6 ACTN7 IDLEN0 IDLEN1 IDLEN2 IDLEN3 IDLEN4 IDLEN5 IDLEN6 IDLEN7
++ OUTP OUTN clk_lost fault stivra_analog
 .ends stivra

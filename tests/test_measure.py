@@ -283,3 +283,80 @@ def test_lowest_in_both_orders():
 def test_lowest_of_missing_or_garbled_figures_fails(figures):
     with pytest.raises(measure.MeasurementError):
         measure.lowest(figures)
+
+
+# loop of known gain: a driver E = -A v_load behind Z_out into a load Z_load, probed at the
+# load; the injections give v1, i1, v2, i2 as a circuit would
+def injections(gain, z_out, z_load):
+    ratio = z_out / z_load
+    v1 = 1 / (1 + gain + ratio)
+    i1 = v1 / z_load
+    v2 = z_load * ratio / (ratio + 1 + gain)
+    i2 = -(1 + gain) / (ratio + 1 + gain)
+    return v1, i1, v2, i2
+
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def known_margin(dc_gain, first, second):
+    grid = np.logspace(0, 10, 200001)
+    magnitude = np.abs(two_pole(grid, dc_gain, first, second))
+    crossover = grid[np.nonzero(magnitude <= 1)[0][0]]
+    return 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second)), crossover
+
+
+def test_return_ratio_recovers_a_loaded_loop():
+    frequency = np.logspace(3, 8, 101)
+    gain = two_pole(frequency, 2000, 2e3, 2e6)
+    z_load = 1 / (1j * 2 * np.pi * frequency * 1e-12)
+    z_out = 50e3 + 0 * frequency
+    loop = measure.return_ratio(*injections(gain, z_out, z_load))
+    assert np.allclose(loop, gain * z_load / (z_load + z_out))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(2, 9, 141)
+    margin, crossover = measure.phase_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    expected, expected_crossover = known_margin(1000, 1e3, 1e6)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert 50 < margin < 60
+
+
+def test_phase_margin_of_loops_both_sides_of_each_other():
+    frequency = np.logspace(2, 9, 141)
+    low, _ = measure.phase_margin(frequency, two_pole(frequency, 1000, 1e3, 0.5e6))
+    high, _ = measure.phase_margin(frequency, two_pole(frequency, 1000, 1e3, 2e6))
+    assert low < high
+    assert low == pytest.approx(known_margin(1000, 1e3, 0.5e6)[0], abs=0.3)
+    assert high == pytest.approx(known_margin(1000, 1e3, 2e6)[0], abs=0.3)
+
+
+def test_swapped_injection_runs_fail_the_phase_margin():
+    frequency = np.logspace(3, 8, 101)
+    gain = two_pole(frequency, 2000, 2e3, 2e6)
+    z_load = 1 / (1j * 2 * np.pi * frequency * 1e-12)
+    v1, i1, v2, i2 = injections(gain, 50e3 + 0 * frequency, z_load)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency, measure.return_ratio(v2, i2, v1, i1))
+
+
+def test_positive_loop_fails_the_phase_margin():
+    frequency = np.logspace(2, 9, 141)
+    with pytest.raises(measure.MeasurementError, match="positive loop"):
+        measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+
+
+@pytest.mark.parametrize("gain", [np.full(50, 0.5 + 0j), np.full(50, 10 + 0j),
+                                  np.r_[np.full(49, 10 + 0j), np.nan]])
+def test_loop_without_a_crossover_or_garbled_fails(gain):
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(np.logspace(3, 8, 50), gain)
+
+
+def test_unequal_injection_records_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.return_ratio(np.ones(5), np.ones(5), np.ones(4), np.ones(5))

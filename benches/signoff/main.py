@@ -70,10 +70,10 @@ SAVES = ["i(vmp)", "i(vdd)", "v(clk)", "v(xdut.rst)", "v(xdut.pd)", "v(outp)", "
 
 # MIM capacitors outside the drawn core whose value carries a mismatch draw
 DRAW_PROBES = [
-    "@c.xdut.xlpf1.xrc.xc2p.c1[capacitance]",
-    "@c.xdut.xlpf1.xrc.xc2n.c1[capacitance]",
-    "@c.xdut.xlpf2.xrc.xc2p.c1[capacitance]",
-    "@c.xdut.xlpf2.xrc.xc2n.c1[capacitance]",
+    "@c.xdut.xanalog.xlpf1.xrc.xc2p.c1[capacitance]",
+    "@c.xdut.xanalog.xlpf1.xrc.xc2n.c1[capacitance]",
+    "@c.xdut.xanalog.xlpf2.xrc.xc2p.c1[capacitance]",
+    "@c.xdut.xanalog.xlpf2.xrc.xc2n.c1[capacitance]",
 ]
 
 SOURCES = """\

@@ -247,3 +247,48 @@ def envelope(time, value, frequency, start, stop, step):
     ends = np.arange(start + 1 / frequency, stop + step / 2, step)
     amplitude = np.array([harmonics(time, value, frequency, end - 1 / frequency, 1, 1)[1] for end in ends])
     return ends, amplitude
+
+
+def return_ratio(v1, i1, v2, i2):
+    """Loop gain at a break from both injections (Tian's method).
+
+    v1 and i1 are the load-side voltage and the probe current into the load in the run with
+    the series voltage injected, v2 and i2 the same in the run with the current injected into
+    the load side. A negative-feedback loop reads positive at low frequency.
+    """
+    arrays = [np.asarray(value, dtype=complex) for value in (v1, i1, v2, i2)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise MeasurementError("the four injection records must be equal 1-D records")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasurementError("injection record holds a NaN or an infinity")
+    v1, i1, v2, i2 = arrays
+    return -v1 * (i2 + v1) / (v2 * i1 + v1 * v1)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin and crossover frequency of a loop gain at its first fall through 1.
+
+    Magnitude and phase are interpolated against log frequency. The loop must read more than
+    1 and within 90 deg of zero phase at the first point, or its sign or range is wrong.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasurementError("frequency and loop gain must be equal 1-D records")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(gain)):
+        raise MeasurementError("loop gain record holds a NaN or an infinity")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise from above zero")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"loop gain is {magnitude[0]:.3g} at the first point, not above 1")
+    if abs(phase[0]) >= 90:
+        raise MeasurementError(f"loop gain starts at {phase[0]:.1f} deg: a positive loop or a swapped probe")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if falls.size == 0:
+        raise MeasurementError("loop gain never falls through 1")
+    k = falls[0]
+    share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    crossover = float(np.exp(np.log(frequency[k]) + share * np.log(frequency[k + 1] / frequency[k])))
+    return float(180 + phase[k] + share * (phase[k + 1] - phase[k])), crossover

@@ -25,8 +25,8 @@ RBODY body 0 1G
 .ends
 
 * one core with a DC differential input; dp/sp and dn/sn take the AC stimulus or are tied
-.subckt swing vdd pd ofs0 ofs1 ofs2 ofs3 ofs4 dp sp dn sn op on b vd=0 acref=0
-VR vr 0 DC {vref} AC {acref}
+.subckt swing vdd pd ofs0 ofs1 ofs2 ofs3 ofs4 dp sp dn sn op on b vd=0
+VR vr 0 DC {vref}
 RV vr vref 1k
 XB vdd pd ib bias_block
 ECM cm 0 vcmd 0 1
@@ -63,14 +63,18 @@ CBCO b_co 0 100p
 CBREAKCO xco.xdut.nc 0 1
 .ends
 
-* at rest, the reference amplifier, then +50 and -50 uA at OFS 0 and 31:
-* each output PMOS near one end of its swing (30 or 130 uA); 31 copies of the core in all
+* at rest, the reference branch broken at its mirrors' gates (voltage, then current
+* injection), then +50 and -50 uA at OFS 0 and 31: each output PMOS near one end of its
+* swing (30 or 130 uA); 32 copies of the core in all
 XREST vdd pd hi hi hi hi 0 loops
-XREF vdd pd hi hi hi hi 0 dp_ref dp_ref dn_ref dn_ref op_ref on_ref b_ref swing acref=1
+XREFV vdd pd hi hi hi hi 0 dp_rv dp_rv dn_rv dn_rv op_rv on_rv b_rv swing
+XREFI vdd pd hi hi hi hi 0 dp_ri dp_ri dn_ri dn_ri op_ri on_ri b_ri swing
 XH0 vdd pd 0 0 0 0 0 loops vd={vd_hi0}
 XL0 vdd pd 0 0 0 0 0 loops vd={vd_lo0}
 XH31 vdd pd hi hi hi hi hi loops vd={vd_hi31}
 XL31 vdd pd hi hi hi hi hi loops vd={vd_lo31}
+
+.options klu
 
 .control
 * only the nodes the loop gains need
@@ -80,7 +84,7 @@ foreach case $cases
   save v(x{$case}.op_p) v(x{$case}.on_p) v(x{$case}.op_f) v(x{$case}.on_f) v(x{$case}.op_fo) v(x{$case}.on_fo)
   save v(x{$case}.op_c) v(x{$case}.on_c) v(x{$case}.op_co) v(x{$case}.on_co)
 end
-save v(xref.vref) v(xref.xdut.ref)
+save v(xrefv.xdut.pg_mirrors) i(v.xrefv.xdut.vprobe_ref) v(xrefi.xdut.pg_mirrors) i(v.xrefi.xdut.vprobe_ref)
 
 * DC input for +50 and -50 uA: one linear correction at each OFS code, so the currents
 * do not depend on R_S or the DAC
@@ -109,6 +113,8 @@ echo "iload_minus_ofs0_ua = $&load_l0"
 echo "iload_plus_ofs31_ua = $&load_h31"
 echo "iload_minus_ofs31_ua = $&load_l31"
 
+alter @v.xrefv.xdut.vprobe_ref[acmag] = 1
+alter @i.xrefi.xdut.iprobe_ref[acmag] = 1
 ac dec 40 1k 1g
 
 * loop gain of each copy: T = v(-)/(v(+) - v(-)), broken at a gate, which carries no current;
@@ -131,13 +137,18 @@ foreach case $cases
     echo "$loop $case: $&pm deg at $&fc MHz"
   end
 end
-let t_ref = v(xref.xdut.ref)/(v(xref.vref) - v(xref.xdut.ref))
-let db_ref = db(t_ref)
-let ph_ref = 180/pi*cph(t_ref)
-meas ac ugf_ref when db_ref=0 fall=1
-meas ac phase_ref find ph_ref at=ugf_ref
-let pm_ref = 180 + phase_ref
-let f_ref = ugf_ref/1e6
+* the reference branch's injections, for the bench's return ratio
+let ref_v1_re = real(v(xrefv.xdut.pg_mirrors))
+let ref_v1_im = imag(v(xrefv.xdut.pg_mirrors))
+let ref_i1_re = -real(i(v.xrefv.xdut.vprobe_ref))
+let ref_i1_im = -imag(i(v.xrefv.xdut.vprobe_ref))
+let ref_v2_re = real(v(xrefi.xdut.pg_mirrors))
+let ref_v2_im = imag(v(xrefi.xdut.pg_mirrors))
+let ref_i2_re = -real(i(v.xrefi.xdut.vprobe_ref))
+let ref_i2_im = -imag(i(v.xrefi.xdut.vprobe_ref))
+set wr_singlescale
+set wr_vecnames
+wrdata core_reference.txt ref_v1_re ref_v1_im ref_i1_re ref_i1_im ref_v2_re ref_v2_im ref_i2_re ref_i2_im
 meas ac g50k_p find db_p_rest at=50k
 meas ac g50k_n find db_n_rest at=50k
 
@@ -165,12 +176,10 @@ end
 
 echo "pm_driver_deg = $&pm_p_rest"
 echo "pm_driver_deg = $&pm_n_rest"
-echo "pm_driver_deg = $&pm_ref"
 echo "pm_cm_deg = $&pm_f_rest"
 echo "pm_cm_deg = $&pm_c_rest"
 echo "fc_driver_p_mhz = $&f_p_rest"
 echo "fc_driver_n_mhz = $&f_n_rest"
-echo "fc_reference_mhz = $&f_ref"
 echo "fc_cm_floating_mhz = $&f_f_rest"
 echo "fc_cm_body_100p_mhz = $&f_c_rest"
 echo "loop_gain_50k_p_db = $&g50k_p"
