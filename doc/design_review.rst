@@ -338,6 +338,25 @@ that covers it.
        the figures before and after; ``tests/test_ngspice.py`` checks that step
        control set while a run is paused holds once it resumes.
 
+Whole-macro stability
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - In the whole macro the reference branch had 30 deg and the driver common
+       mode 41 deg at tt; the core-alone deck hid both.
+     - Serious
+     - 3.6 pF on PG; a 430 kHz RC on each filter op-amp's VCM.
+     - stability_driver, whole-macro deck.
+
 Review of the programmable-frequency plan
 -----------------------------------------
 

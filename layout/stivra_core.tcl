@@ -378,7 +378,8 @@ fet SCASN n 7 0.5 4 vcasc [alt sn OUTN 4] VSS
 fet SCOR n 4 2 4 nc {sp VSS sn VSS sp} VSS
 cap CGP 20 20 gp VSS
 cap CGN 20 20 gn VSS
-cap CPG 10 10 PG VDD
+cap CPG1 30 30 PG VDD
+cap CPG2 30 30 PG VDD
 cap COP 18 18 OUTP VSS
 cap CON 18 18 OUTN VSS
 channel

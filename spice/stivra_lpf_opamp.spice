@@ -42,11 +42,17 @@ xcc1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * common-mode error amplifier
-* VCM reaches a gate only, so the section draws no current from it
+* VCM reaches a gate only, so the section draws no current from it. In lpf2 VCM is the
+* core's VCMD, which moves with the reference loop near its crossover; unfiltered, that
+* motion returned through the output common mode, the driver inputs and A and B into PG and
+* cost the reference branch 14 deg. The RC (430 kHz) cuts that path, and 200 kOhm kept 6 deg
+* more than 1 MOhm (whole-macro stability deck).
+xrvf VCM VCMF VSS sky130_fd_pr__res_high_po w=0.5 l=307
+xcvf VCMF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 5.5 uA tail, twice what the diode needs, gm/ID 21 pair at L=1 (nfet_L1 table)
 xmtc CTAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.6 as=1.6 pd=11.58 ps=11.58
 xmcs D CMS CSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-xmcr VDD VCM CSR VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xmcr VDD VCMF CSR VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 * 60 kOhm of degeneration cuts the pair's gm by three. The common-mode loop crossed over too
 * close to the output pole once Cc was cut for the differential bandwidth.
 xrcs CSS CTAIL VSS sky130_fd_pr__res_high_po w=0.5 l=90
@@ -82,5 +88,6 @@ Cbp_g G VSS 47f
 Cw_ib IB VSS 10f
 Cw_x1 X1 VSS 5f
 Cw_x2 X2 VSS 5f
+Cw_vcmf VCMF VSS 5f
 
 .ends stivra_lpf_opamp

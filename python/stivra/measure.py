@@ -6,9 +6,9 @@ class MeasurementError(ValueError):
     pass
 
 
-def _check(time, value):
+def _check(time, value, kind=float):
     time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    value = np.asarray(value, dtype=kind)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasurementError("time and value must be equal 1-D records of two points or more")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
@@ -271,12 +271,7 @@ def phase_margin(frequency, gain):
     Magnitude and phase are interpolated against log frequency. The loop must read more than
     1 and within 90 deg of zero phase at the first point, or its sign or range is wrong.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
-        raise MeasurementError("frequency and loop gain must be equal 1-D records")
-    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(gain)):
-        raise MeasurementError("loop gain record holds a NaN or an infinity")
+    frequency, gain = _check(frequency, gain, complex)
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasurementError("frequency must rise from above zero")
     magnitude = np.abs(gain)

@@ -203,7 +203,7 @@ make targets and the design testbenches are described in "Running the benches" i
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the top netlist `stivra.spice` |
+| spice/ | one hand-written subcircuit a block, and the top netlist `stivra.spice` (the analog blocks in `stivra_analog`, the sequencer and its drivers around them) |
 | layout/ | the core's layout script, its extraction and the picture script |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | model/ | the real-number model of the analog chain and its testbench |
@@ -211,7 +211,7 @@ make targets and the design testbenches are described in "Running the benches" i
 | benches/signoff/ | the sign-off benches named in `signoff/*.toml`, with the stability bench's loop decks in `loops/` |
 | benches/model_blocks/ | the block decks that the model bench runs to measure the model's parameters |
 | benches/design/ | design testbenches and their configurations (`design.toml`, `crossings.toml`, `datasheet.toml`) |
-| python/stivra/ | trim procedure, waveform measurements and the ngspice runner that the command benches share |
+| python/stivra/ | trim procedure, waveform and loop-gain measurements, the stability bench's loop breaks and the ngspice runner that the command benches share |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | tools/ | the gm/ID table generator, the design-record writer, the model's long records and the datasheet generator |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

@@ -70,20 +70,20 @@ The generator's error is largest at fast_hot_low_supply (-0.24% at code 0), with
 
 | Corner | scgen SFDR code 7 (dB) | lpf cascade SFDR (dB) | Phase margin scgen / lpf / driver / cm (deg) | Clock-loss timeout (us) | POR release (V) | Bias start-up (us) | Output impedance (MOhm) | Disabled current (nA) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 57.3 | 101.6 | 66.8 / 69.0 / 63.0 / 64.6 | 7.36 | 1.34 | 0.24 (6.99 uA) | 1.252 | 0.25 |
-| slow_hot | 57.2 | 97.5 | 64.9 / 67.5 / 62.9 / 66.4 | 6.85 | 1.10 | 0.23 (9.33 uA) | 1.638 | 0.91 |
-| fast_cold | 59.1 | 116.6 | 57.1 / 65.2 / 58.3 / 66.0 | 3.96 | 1.28 | 0.17 (10.98 uA) | 1.670 | 0.20 |
-| fast_rc_high | 57.1 | 116.0 | 63.6 / 70.5 / 64.4 / 69.3 | 6.99 | 1.00 | 0.21 (9.45 uA) | 1.161 | 1.03 |
-| fast_hot_low_supply | 59.2 | 92.7 | 58.7 / 61.9 / 59.1 / 65.9 | 3.51 | 1.05 | 0.19 (13.58 uA) | 1.795 | 0.81 |
-| slow_rc_low | 59.1 | 99.3 | 61.4 / 61.0 / 57.2 / 61.8 | 3.97 | 1.37 | 0.19 (10.67 uA) | 1.566 | 0.25 |
-| typical_r_high_c_low | 58.4 | 111.7 | 59.5 / 66.4 / 58.3 / 61.6 | 5.37 | 1.19 | 0.22 (8.20 uA) | 1.654 | 0.28 |
-| typical_r_low_c_high | 58.2 | 111.7 | 60.5 / 65.8 / 62.7 / 70.8 | 5.08 | 1.22 | 0.19 (12.51 uA) | 1.654 | 0.28 |
+| ss_cold | 57.3 | 101.6 | 66.8 / 69.0 / 55.7 / 67.9 | 7.36 | 1.34 | 0.24 (6.99 uA) | 1.252 | 0.25 |
+| slow_hot | 57.2 | 97.5 | 64.9 / 67.5 / 56.0 / 68.6 | 6.85 | 1.10 | 0.23 (9.33 uA) | 1.638 | 0.91 |
+| fast_cold | 59.1 | 116.6 | 57.1 / 65.2 / 50.7 / 68.5 | 3.96 | 1.28 | 0.17 (10.98 uA) | 1.670 | 0.20 |
+| fast_rc_high | 57.1 | 116.0 | 63.6 / 70.5 / 57.4 / 71.3 | 6.99 | 1.00 | 0.21 (9.45 uA) | 1.161 | 1.03 |
+| fast_hot_low_supply | 59.2 | 92.7 | 58.7 / 61.9 / 52.0 / 67.4 | 3.51 | 1.05 | 0.19 (13.58 uA) | 1.795 | 0.81 |
+| slow_rc_low | 59.1 | 99.3 | 61.4 / 61.1 / 49.4 / 64.0 | 3.97 | 1.37 | 0.19 (10.67 uA) | 1.566 | 0.25 |
+| typical_r_high_c_low | 58.4 | 111.7 | 59.5 / 66.5 / 50.1 / 64.8 | 5.37 | 1.19 | 0.22 (8.20 uA) | 1.654 | 0.28 |
+| typical_r_low_c_high | 58.2 | 111.7 | 60.5 / 65.8 / 55.4 / 72.5 | 5.08 | 1.22 | 0.19 (12.51 uA) | 1.654 | 0.28 |
 
-Each phase margin is the worst of its loops in the stability bench. The start-up column gives the worst start-up time of the three cases and, in parentheses, the settled bias current. The output impedance is the worst side over the rest point and +/-50 uA at OFS 0 and 31, on the extracted core with its output capacitors. The disabled current is the larger output current, averaged over eight clocks once the load's tail has decayed, with VREF present or at 0 V. The scgen and lpf columns come from scgen_tran (AMP code 7, 0.28 V differential) and lpf_tran (0.29 V at 50 kHz into the cascade).
+Each phase margin is the worst of its loops in the stability bench. That column comes from a later run of the stability bench alone, after it gained its whole-macro deck and the core its larger compensation on PG and the filters their VCM filter (`signoff sim benches/design/crossings.toml stability --samples 0 -j 4`, 2026-12-24). Its driver figure is the worst of the core's driver loops, the reference branch and both driver loops in common mode in the whole macro, and at every crossing it is the driver common mode. The start-up column gives the worst start-up time of the three cases and, in parentheses, the settled bias current. The output impedance is the worst side over the rest point and +/-50 uA at OFS 0 and 31, on the extracted core with its output capacitors. The disabled current is the larger output current, averaged over eight clocks once the load's tail has decayed, with VREF present or at 0 V. The scgen and lpf columns come from scgen_tran (AMP code 7, 0.28 V differential) and lpf_tran (0.29 V at 50 kHz into the cascade).
 
 Every block holds its rows at every crossing. The lowest output impedance is 1.161 MOhm at fast_rc_high, below ss_cold's 1.252 MOhm, so it is kept as a row below. The clock-loss timeout (3.51 to 7.36 us) and the power-on reset (1.00 to 1.37 V) stay inside 3 to 8 us and 1.0 to 1.55 V, though the timeout at fast_hot_low_supply sits 0.5 us above its lower limit and the power-on reset at fast_rc_high (1.004 V) sits on its lower limit. The disabled current stays below 1.1 nA, against 10 nA.
 
-An earlier crossing run, with the core as a schematic and without its output capacitors, had found the core's common-mode loop at 28.8 to 42.4 deg, crossing over near 42 MHz. The output capacitors were added for it, and every loop now keeps at least 57.1 deg.
+An earlier crossing run, with the core as a schematic and without its output capacitors, had found the core's common-mode loop at 28.8 to 42.4 deg, crossing over near 42 MHz. The output capacitors were added for it, and every loop now keeps at least 49.4 deg (the driver common mode at slow_rc_low).
 
 The SFDR with the offset DAC at codes 0 and 31 at ss_cold and slow_hot and the short main bench were not part of these block runs. They run as benches of the crossing configuration, and their figures from its CI run are given under the amplitude trim above.
 

@@ -45,7 +45,7 @@ The trim is set at 27 C and 1.8 V and then held over supply and temperature. Eve
 
 ## Electrical characteristics
 
-Every row of the three sign-off configurations is listed with its limit from the specification, its value at the typical corner (tt, 1.8 V, 27 C) and the least and greatest value over the corners and mismatch samples. The corners are tt, ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low), and each mismatch row runs six fixed seeds at each of them. Where a bench prints several values at tt (both outputs, or several loops), Typ is the one nearest its limit. Each phase margin row is the worst of its loops at rest and with the output devices at both ends of their swing at OFS 0 and 31.
+Every row of the three sign-off configurations is listed with its limit from the specification, its value at the typical corner (tt, 1.8 V, 27 C) and the least and greatest value over the corners and mismatch samples. The corners are tt, ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low), and each mismatch row runs six fixed seeds at each of them. Where a bench prints several values at tt (both outputs, or several loops), Typ is the one nearest its limit. Each phase margin row is the worst of its loops at rest and with the output devices at both ends of their swing at OFS 0 and 31. The driver row also holds two loops of the whole macro, with lpf2 driving the extracted core: the reference branch, broken at the gates of its two mirrors, and both driver loops broken together in common mode.
 
 The Source column names the bench and what it simulated. "schematic, core extracted" means the drawn core's extracted netlist with every other block as its schematic, which is how the whole-circuit benches run. "extracted" means that every block the bench holds was extracted. The Status column is the verdict of `signoff run` for the row, without its words "on the schematic", because the Source column says what ran.
 
@@ -193,7 +193,7 @@ The charge given back includes the capacitors' leakage over the 260 ms, which is
 
 ## Layout
 
-The core (driver, sense resistors, trim DAC and common-mode loop) is drawn, and it measures 268.7 um by 378.4 um (101,650 um2 as `signoff run signoff/stivra_core.toml` gives it on 2026-12-23). Its ports are labelled on metal in the top cell: VDD, VSS, VREF, IB, PD, INP, INN, VCMD, OFS0 to OFS4, OUTP and OUTN. The substrate is tied to VSS only. The bias, the generator, the filters and the sequencer are not drawn yet, so the macro as a whole has no size or pin placement yet. The floorplan and the matching are described in the core layout document.
+The core (driver, sense resistors, trim DAC and common-mode loop) is drawn, and it measures 268.7 um by 388.4 um (104,340 um2 as `signoff run signoff/stivra_core.toml` gives it on 2026-12-24). Its ports are labelled on metal in the top cell: VDD, VSS, VREF, IB, PD, INP, INN, VCMD, OFS0 to OFS4, OUTP and OUTN. The substrate is tied to VSS only. The bias, the generator, the filters and the sequencer are not drawn yet, so the macro as a whole has no size or pin placement yet. The floorplan and the matching are described in the core layout document.
 
 ![Drawn core](stivra_core_layout.png)
 

@@ -4,7 +4,7 @@ The drawn core (`stivra_core`) is built by one Magic script, `layout/stivra_core
 
 ![Core layout](stivra_core_layout.png)
 
-The picture shows the drawn layers of `build/gds/stivra_core.gds` as built on 2026-12-23, with metal2 in orange and metal3 in teal.
+The picture shows the drawn layers of `build/gds/stivra_core.gds` as built on 2026-12-24, with metal2 in orange and metal3 in teal.
 
 ## Floorplan
 
@@ -14,7 +14,7 @@ The rows are stacked from the bottom up as follows.
 |---|---|
 | 7 | NMOS unit array: the two sinks and the sink reference |
 | 1 | resistor array: R_ref, R_x and R_S, with a dummy at each end |
-| 1 | output PMOS M_P and M_N, sink cascodes, sink correction pair, the MIM capacitors on gp, gn, PG, OUTP and OUTN |
+| 1 | output PMOS M_P and M_N, sink cascodes, sink correction pair, the MIM capacitors on gp, gn, PG (two of 30 um by 30 um), OUTP and OUTN |
 | 1 | common-mode DDA, DAC bit inverters and steering switches |
 | 2 | driver amplifiers A_P and A_N, one row each |
 | 9 | PMOS unit array on PG: top sources, PG mirrors, DDA tail source and DAC units |
@@ -24,7 +24,7 @@ Everything that touches A and B sits between the resistor array and the top of t
 
 Every device row has a wiring channel above it. Each source, drain, gate bar and guard ring gets a via and a metal2 stub that rises to its net's metal3 track in that channel, and the tracks of every net that spans more than one channel meet a vertical metal2 trunk at the left edge. Metal4 is used only to bring the MIM top plates out. Tracks and trunks are 0.34 um wide on a 1 um pitch, and the supplies run on them like any other net, which is enough for the 0.3 mA that the core draws.
 
-The core measures 268.7 um by 378.4 um (101,650 um2 as signoff gives it).
+The core measures 268.7 um by 388.4 um (104,340 um2 as signoff gives it).
 
 ## Matching
 
@@ -49,7 +49,7 @@ Every port of the schematic and the inner nets that benches probe are labelled i
 | Kind | Nets |
 |---|---|
 | Ports | VDD VSS VREF IB PD INP INN VCMD OFS0 OFS1 OFS2 OFS3 OFS4 OUTP OUTN |
-| Probed inner nets | A B gp gn ref nc PG nb nbias pbc vcasc sp sn |
+| Probed inner nets | A B gp gn ref yref nc PG nb nbias pbc vcasc sp sn |
 
 The body of every NMOS and of the resistor array is the substrate, which is tied to VSS only.
 
@@ -59,7 +59,7 @@ Magic extracts each finger as a device of its own, which gives 1360 instances of
 
 ## Results
 
-Every figure below comes from `signoff run signoff/stivra_core.toml --out build/signoff/me-core -j 3` on 2026-12-23 (SIGNOFF PASS), on the extracted layout, except the output impedance, which comes from `signoff run signoff/stivra_core.toml --only spec` the same day after the zout bench gained the route to the macro edge.
+Every figure below comes from `signoff run signoff/stivra_core.toml -j 3` on 2026-12-24 (SIGNOFF PASS), on the extracted layout.
 
 | Check | Result |
 |---|---|
@@ -70,13 +70,13 @@ Every figure below comes from `signoff run signoff/stivra_core.toml --out build/
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output impedance of each side (core_output_impedance) | at least 1 MOhm | 1.69 | 1.28 | 1.35 |
+| Output impedance of each side (core_output_impedance) | at least 1 MOhm | 1.66 | 1.25 | 1.68 |
 
 The row takes the worst of ten cases (each side at rest, and with +50 and -50 uA of DC load current at OFS 0 and 31), with 200 fF on each output for the route to the macro edge. The core's own output capacitors (about 0.65 pF each) and its wiring set most of it. The at-rest figures before those capacitors were drawn were 3.99, 4.92 and 2.82 MOhm.
 
 ## Common-mode loop margin
 
-The schematic carried estimated wire loads (Cw_*), among them 200 fF on each output for a route of about 1 mm to the macro edge. They were deleted with the layout, because the drawn core replaces them and an ideal capacitor fails LVS, and the route to the edge now stands in the top netlist. Without that load the common-mode loop of the drawn core fell to 39 deg at ss_cold at rest and 36 deg with one output device at 130 uA, because above the driver loops' crossover the wiring on A and B (about 480 fF each) loads the outputs. The core now carries a MIM capacitor of 18 um by 18 um on each output, which sets the common-mode crossover below the driver loops'. The stability bench on the extracted core (`signoff sim signoff/stivra.toml stability zout --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-23) then gives at least 65.9 deg for the common-mode loop and 60.8 deg for the driver loops, worst over the swing and trim-end cases. The stability bench holds the core alone, without the 200 fF route, which would only add margin.
+The schematic carried estimated wire loads (Cw_*), among them 200 fF on each output for a route of about 1 mm to the macro edge. They were deleted with the layout, because the drawn core replaces them and an ideal capacitor fails LVS, and the route to the edge now stands in the top netlist. Without that load the common-mode loop of the drawn core fell to 39 deg at ss_cold at rest and 36 deg with one output device at 130 uA, because above the driver loops' crossover the wiring on A and B (about 480 fF each) loads the outputs. The core now carries a MIM capacitor of 18 um by 18 um on each output, which sets the common-mode crossover below the driver loops'. The stability bench on the extracted core (`signoff sim signoff/stivra.toml stability -j 3`, 2026-12-24) gives at least 67.9 deg for the common-mode loop and 60.7 deg for each driver loop, worst over the swing and trim-end cases. Its core deck holds the core alone, without the 200 fF route, which would only add margin. Its whole-macro deck holds the route, lpf2 and the rest of the top.
 
 ## Not done
 
