@@ -33,7 +33,7 @@ and the index page of `doc/` lists the other documents.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-24 (commit 47cf583). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+2026-12-24 (commit b062421). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
 39 of its rows met and its three planted faults caught. Of its three stretch rows, thd_50k
 missed its limit at ss_cold (0.107% from the model), which `signoff/pending` records, and the
 other two met theirs. `signoff/stivra_core.toml` ended SIGNOFF PASS, and
@@ -42,45 +42,46 @@ recorded as out of reach and listed in `signoff/pending`. The core is the extrac
 every bench that holds it. The bias, generator, filters, output guard and buffers are
 schematics, and the sequencer is co-simulated in Icarus. The main bench trims each corner and
 each of six fixed-seed mismatch samples at 27 C and 1.8 V, then runs the corner with those
-codes. Samples give the range over the 18. Rows marked "project" are the project's own and
+codes. Samples give the range over the 18. The samples' mismatch draws are not those of
+earlier runs, because the filters gained two devices ahead of the core in the netlist. Rows marked "project" are the project's own and
 the others are the specification's. The model's rows are marked as such, and the sequencer's
 rows come from its RTL and its routed netlist. Every other figure comes from transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples (18) |
 |---|---|---|---|---|---|
 | Output period (function, function_tt) | 31.99 to 32.01 clocks | 32.000 | 32.000 | 32.000 | |
-| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 63.6 | 61.3 | 64.6 | 59.4 to 64.6 |
-| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.115 | 0.147 | 0.019 to 0.183 |
-| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 50.49 | 49.48 | 50.27 | 49.30 to 50.46 |
-| Amplitude at the corner (amplitude) | 46 to 54 uA | 50.49 | 51.18 | 48.29 | 48.10 to 51.37 |
-| Chosen codes OFS / AMP (needed AMP code) | | 15 / 6 (6.43) | 15 / 0 (-0.30) | 15 / 15 (15.15) | OFS 11 to 17 |
-| Output impedance of each side, extracted (output_impedance) | at least 1 MOhm | 1.67 | 1.25 | 1.69 | |
+| SFDR, harmonics 2 to 9 at 50 kHz (sfdr_50k) | at least 50 dB | 63.6 | 61.3 | 64.5 | 57.3 to 64.4 |
+| DC output current after trim (dc_current, trim_coverage_dc) | at most 0.5 uA | 0.129 | 0.115 | 0.147 | 0.001 to 0.191 |
+| Amplitude at 27 C and 1.8 V (amplitude_trim_point) | 49 to 51 uA | 50.49 | 49.48 | 50.27 | 49.26 to 50.45 |
+| Amplitude at the corner (amplitude) | 46 to 54 uA | 50.49 | 51.18 | 48.29 | 48.05 to 51.33 |
+| Chosen codes OFS / AMP (needed AMP code) | | 15 / 6 (6.43) | 15 / 0 (-0.30) | 15 / 15 (15.15) | OFS 13 to 17 |
+| Output impedance of each side, extracted (output_impedance) | at least 1 MOhm | 1.66 | 1.25 | 1.68 | |
 | Enable to amplitude within 2% (enable_time) | at most 100 us | 42.5 | 46.9 | 42.5 | |
 | Supply current (supply_current) | at most 850 uA at tt | 659 | 517 | 877 | |
-| Current out of an output with EN low (disabled_current) | at most 10 nA | 0.29 | 0.26 | 1.01 | |
+| Current out of an output with EN low (disabled_current) | at most 10 nA | 0.28 | 0.26 | 1.01 | |
 | Phase margin, generator (stability_scgen) | at least 45 deg | 60.3 | 66.8 | 56.6 | |
-| Phase margin, filters (stability_lpf) | at least 45 deg | 66.6 | 69.0 | 62.0 | |
-| Phase margin, driver and reference (stability_driver) | at least 45 deg | 60.8 | 63.0 | 59.8 | |
-| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 67.0 | 64.6 | 68.3 | |
+| Phase margin, filters (stability_lpf) | at least 45 deg | 66.6 | 69.0 | 62.1 | |
+| Phase margin, driver and reference, core alone and whole macro (stability_driver) | at least 45 deg | 53.0 | 55.7 | 51.4 | |
+| Phase margin, common-mode loop (stability_cm) | at least 45 deg | 69.4 | 67.9 | 69.9 | |
 | Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
-| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.62 | 1.37 | 0.72 | |
+| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.61 | 1.37 | 0.66 | |
 | SFDR at 10 kHz, model, stretch (sfdr_10k) | at least 50 dB | 61.7 | 58.1 | 61.3 | |
 | THD over harmonics 2 to 33, model, stretch (thd_50k) | at most 0.1% | 0.075 | 0.107 (missed) | 0.084 | |
 | Sequencer testbench failures, unknown outputs after reset (sequencer_bench, sequencer_reset) | 0, 0 | 0, 0 | | | |
 | Routing violations of the sequencer, stock flow (sequencer_route) | 0 | 0 | | | |
 | Worst setup and hold slack at slow and fast, 5% derate (sequencer_slack) | at least 0 ns | 0.210 | | | |
-| Average current of a whole burst, enable to power-down, project (burst_charge) | at most 0.5 uA | 0.144 | 0.128 | 0.164 | |
+| Average current of a whole burst, enable to power-down, project (burst_charge) | at most 0.5 uA | 0.141 | 0.124 | 0.163 | |
 | Supply at which the power-on reset lets go, 1 ms ramp, project (power_on_reset) | 1.0 to 1.55 V | 1.21 | 1.34 | 1.05 | |
 | Clock-loss timeout, project (clock_monitor_timeout) | 3 to 8 us | 5.35 | 7.36 | 3.76 | |
 | Settled bias current after each start-up case, project (bias_current) | 5 to 20 uA | 9.86 | 6.99 | 14.39 | |
-| Common-mode correction range less twice its use, per sink, over the samples, project (cm_correction_range) | at least 0 uA | 5.79 to 6.81 | 3.73 to 5.80 | 5.49 to 7.47 | |
+| Common-mode correction range less twice its use, per sink, over the samples, project (cm_correction_range) | at least 0 uA | 3.66 to 6.97 | 1.63 to 5.03 | 3.41 to 6.62 | |
 | SFDR at OFS 0 and 31, crossing configuration, project (sfdr_ofs_ends) | at least 50 dB | | 61.2 | 58.9 at slow-hot | |
 | Routed netlist on the sequencer testbench: failures, unknown outputs, project (sequencer_gate_bench, sequencer_gate_reset) | 0, 0 | 0, 0 | | | |
 | SFDR at 50 kHz, model, project (model_sfdr_50k) | at least 50 dB | 64.3 | 60.0 | 65.2 | |
 | Output current noise, 10 Hz to 1 kHz either side of 50 kHz, estimate, project, stretch (noise_band) | at most 35 nA | 3.35 | 2.79 | 4.04 | |
 | Current into a body tied through the application circuit, net over a burst and its return, project (body_tied_dc) | at most 0.5 uA | 0.0003 | 0.0003 | 0.0003 | |
 | Electrode current amplitude, body tied to VSS through the application circuit, project (body_tied_amplitude) | 46 to 54 uA | 50.46 | 51.15 | 48.26 | |
-| Electrode current SFDR, body tied to VSS through the application circuit, project (body_tied_sfdr) | at least 50 dB | 63.0 | 52.1 | 64.3 | |
+| Electrode current SFDR, body tied to VSS through the application circuit, project (body_tied_sfdr) | at least 50 dB | 63.4 | 52.1 | 64.3 | |
 | EN to power-down by the output guard, body tied straight to VSS, project (guard_power_down) | at most 100 us | 81.8 | | | |
 | Output guard: trips with the body tied to VSS and VDD, quiet when floating or tied to VREF, project (guard_trips_tied, guard_quiet_floating) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | |
 | Guard trip points outside VREF +/- 0.3 V, outputs beyond them when tied, project (guard_window_margin, guard_tied_margin) | at least 50 mV | 274, 219 | 124, 201 | 244, 234 | |
@@ -88,18 +89,16 @@ rows come from its RTL and its routed netlist. Every other figure comes from tra
 
 ### Run time, and the figures before and after
 
-The CI run of commit 47cf583 took 43 min 32 s on 8 cores, and its children used 16409 s of
-user and 184 s of system time (`/usr/bin/time -v` around `.ci/run`): 276.5 core-minutes.
-The run of commit 9f8ed5f before it, with the same benches but for the tied-body return
-run, took 36 min 14 s and 234.5 core-minutes. This machine is slower than the one of the
-runs below: the solver study's klu trim run at ff_hot (`make speed-reference`, run on the
-same machine that day, partly beside the first minutes of the CI run) took 228.4 s of CPU
-against 159.1 s there. Scaled by that ratio, the last run is about 30 minutes and 193
-core-minutes at the reference speed, within the 200 allowed but above the 165 aimed at.
-The additions of this change account for most of it: the tied-body bursts, the guard's
-whole-circuit run and its block bench, the model's trim-point block runs and its window at
-the code ends (run again by the planted fault), the bias block in the clock-monitor and
-stability decks, and the crossing configuration's zout runs. None of them was cut.
+The CI run of commit b062421 took 39 min 10 s on 8 cores, and its children used 14213 s of
+user and 187 s of system time (`/usr/bin/time -v` around `.ci/run`): 240.0 core-minutes. The
+solver study's klu trim run at ff_hot (`make speed-reference`), run on the same machine just
+before CI, took 231.6 s of CPU against 159.1 s on the reference machine. Scaled by that
+ratio, the run is about 27 minutes and 164.9 core-minutes at the reference speed, at the 165
+aimed at with no room to spare, while the same work has varied by about 7% from run to run.
+The run of commit 47cf583 before it took 43 min 32 s and 276.5 core-minutes here, about 193
+core-minutes scaled by its own reference run. Of the difference, the stability bench's core
+deck now runs on KLU, which saves about a minute at each corner, and its new whole-macro
+decks add about 40 s at each; the rest was not traced.
 
 The paragraphs and the table below compare the run of commit 6dbcd41 with an earlier one and
 are kept as they were.
@@ -168,7 +167,7 @@ The tester reads the DC output current at two OFS codes and the amplitude at AMP
 readings below are those of the main bench at tt in the CI run above (extracted core):
 
 ```
-PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9388 --offset 23:1.9399 --amplitude 7:49.2335
+PYTHONPATH=python python3 -m stivra.trim --offset 8:-1.9385 --offset 23:1.9397 --amplitude 7:49.2334
 ofs = 15
 amp = 6
 amp_code_needed = 6.433
@@ -176,7 +175,7 @@ amp_predicted_ua = 50.601
 read back the amplitude at code 6 and give it as a second --amplitude
 ```
 
-With the read-back given as a second `--amplitude 6:50.4883`, the procedure keeps code 6
+With the read-back given as a second `--amplitude 6:50.4882`, the procedure keeps code 6
 or moves one step where the neighbour is predicted nearer 50 uA. The datasheet's Trim
 section describes what the procedure refuses.
 

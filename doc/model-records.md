@@ -1,6 +1,6 @@
 # Model records: full linearity, long spectra and the trim over a mismatch draw
 
-Made by `make model-records` (tools/model_records.py) on 2026-12-23, from the model's parameters of the block runs in `build/signoff/datasheet-model_blocks` (extracted core, other blocks schematic). Every figure here comes from the real-number model, not from transistors.
+Made by `make model-records` (tools/model_records.py) on 2026-12-25, from the model's parameters of the block runs in `build/signoff/datasheet-model_blocks` (extracted core, other blocks schematic). Every figure here comes from the real-number model, not from transistors.
 
 ## Linearity over every trim code
 
@@ -8,9 +8,9 @@ Amplitude, DC and SFDR at every pair of AMP (0 to 15) and OFS (0 to 31) codes, o
 
 | Corner | Amplitude, AMP 15 to 0 (uA) | Largest step between codes (uA) | DC, OFS 0 to 31 at AMP 7 (uA) | DAC step (uA) | Lowest SFDR (dB) | at AMP, OFS |
 |---|---|---|---|---|---|---|
-| tt | 40.56 to 60.71 | 2.029 | -4.011 to 4.012 | 0.2588 | 61.66 | 0, 0 |
-| ss_cold | 34.15 to 51.03 | 1.694 | -3.597 to 3.599 | 0.2321 | 57.67 | 0, 0 |
-| ff_hot | 48.24 to 72.19 | 2.412 | -4.545 to 4.546 | 0.2933 | 57.90 | 0, 0 |
+| tt | 40.56 to 60.71 | 2.029 | -4.012 to 4.013 | 0.2588 | 61.58 | 0, 0 |
+| ss_cold | 34.16 to 51.08 | 1.700 | -3.607 to 3.609 | 0.2328 | 59.99 | 0, 0 |
+| ff_hot | 48.27 to 72.24 | 2.415 | -4.537 to 4.538 | 0.2927 | 60.42 | 0, 0 |
 
 ## Long spectra
 
@@ -18,9 +18,9 @@ Amplitude, DC and SFDR at every pair of AMP (0 to 15) and OFS (0 to 31) codes, o
 
 | Corner | HD3 | HD5 | HD7 | HD9 | HD11 | HD31 | HD33 | SFDR 2 to 9 (dB) | THD 2 to 33 (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -64.6 | -89.9 | -78.0 | -85.0 | -72.5 | -73.0 | -74.5 | 64.59 | 0.0727 |
-| ss_cold | -65.0 | -84.2 | -82.0 | -87.4 | -75.5 | -76.2 | -77.7 | 64.99 | 0.0638 |
-| ff_hot | -62.5 | -82.8 | -73.9 | -81.8 | -69.0 | -69.3 | -70.6 | 62.50 | 0.0995 |
+| tt | -64.5 | -89.7 | -78.0 | -85.0 | -72.5 | -73.0 | -74.4 | 64.54 | 0.0730 |
+| ss_cold | -65.9 | -87.7 | -81.9 | -87.4 | -75.4 | -75.9 | -77.4 | 65.94 | 0.0588 |
+| ff_hot | -63.8 | -87.2 | -74.4 | -81.7 | -69.0 | -69.4 | -70.9 | 63.75 | 0.0911 |
 
 ## Trim over a mismatch draw
 

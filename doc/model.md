@@ -28,23 +28,23 @@ Its own whole-circuit transistor run starts at once and takes the trimmed codes 
 | thd_50k (stretch) | thd_2_33_pct, 8 periods from 55 us | at most 0.1% |
 | model_sfdr_50k (project) | sfdr_model_db, the model's own SFDR at 50 kHz | at least 50 dB |
 
-Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-24, commit 47cf583, extracted core):
+Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-24, commit b062421, extracted core):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Codes chosen by the model, OFS / AMP (needed) | 15 / 6 (6.436) | 15 / 0 (-0.306) | 15 / 15 (15.131) |
-| SFDR, model (dB) | 64.27 | 59.98 | 65.24 |
-| SFDR, transistors (dB) | 63.65 | 61.35 | 64.52 |
-| Model against transistors (dB) | 0.62 | 1.37 | 0.72 |
+| SFDR, model (dB) | 64.27 | 59.99 | 65.23 |
+| SFDR, transistors (dB) | 63.66 | 61.36 | 64.57 |
+| Model against transistors (dB) | 0.61 | 1.37 | 0.66 |
 | Amplitude, model / transistors (uA) | 50.49 / 50.49 | 51.08 / 51.18 | 48.27 / 48.29 |
-| DC, model / transistors (uA) | 0.129 / 0.130 | 0.115 / 0.116 | 0.146 / 0.147 |
+| DC, model / transistors (uA) | 0.129 / 0.129 | 0.115 / 0.116 | 0.146 / 0.146 |
 | THD 2 to 33 over one period, model / transistors (%) | 0.075 / 0.081 | 0.107 / 0.094 | 0.084 / 0.091 |
 | THD 2 to 33 over eight periods, model, row thd_50k (%) | 0.075 | 0.107 | 0.084 |
 | AMP code trimmed at 10 kHz (needed), amplitude there (uA) | 13 (12.72), 49.81 | 8 (7.95), 51.22 | 15 (19.62), 53.39 |
-| SFDR at 10 kHz, model (dB) | 61.73 | 58.12 | 61.31 |
-| At AMP 0 and OFS 0: SFDR model / transistors (dB) | | 59.98 / 61.20 | |
+| SFDR at 10 kHz, model (dB) | 61.75 | 58.14 | 61.31 |
+| At AMP 0 and OFS 0: SFDR model / transistors (dB) | | 59.99 / 61.17 | |
 
-The main bench's own transistor records read THD over harmonics 2 to 33 of 0.082, 0.095 and 0.091% at tt, ss_cold and ff_hot in the same run, against the model bench's one-period figures of 0.081, 0.094 and 0.091%. At ss_cold the model reads HD3 1.4 dB above the transistors, so its THD misses the stretch limit of 0.1% there (0.107%) while the transistors meet it. At the codes where parts are trimmed the model now agrees within 1.4 dB, and at AMP 0 and OFS 0 within 1.2 dB, where the long records of the earlier parameters read 3.5 dB apart. At ff_hot no AMP code reaches 50 uA at 10 kHz, and the 10 kHz record runs at code 15.
+The main bench's own transistor records read THD over harmonics 2 to 33 of 0.081, 0.095 and 0.091% at tt, ss_cold and ff_hot in the same run, against the model bench's one-period figures of 0.081, 0.094 and 0.091%. At ss_cold the model reads HD3 1.4 dB above the transistors, so its THD misses the stretch limit of 0.1% there (0.107%) while the transistors meet it. At the codes where parts are trimmed the model now agrees within 1.4 dB, and at AMP 0 and OFS 0 within 1.2 dB, where the long records of the earlier parameters read 3.5 dB apart. At ff_hot no AMP code reaches 50 uA at 10 kHz, and the 10 kHz record runs at code 15.
 
 Under the planted fault (`tests/faults/scgen_segment_short.patch`, the 4-unit part of the first segment left out of each array) the model's SFDR falls to 38.5, 40.4 and 36.6 dB at tt, ss_cold and ff_hot, and row model_sfdr_50k catches it. A run of the bench on a patched copy at tt showed the transistors at 37.9 dB, so the model still agreed within 0.6 dB.
 
