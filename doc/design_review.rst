@@ -338,8 +338,8 @@ that covers it.
        the figures before and after; ``tests/test_ngspice.py`` checks that step
        control set while a run is paused holds once it resumes.
 
-Whole-macro stability
----------------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +356,12 @@ Whole-macro stability
      - Serious
      - 3.6 pF on PG; a 430 kHz RC on each filter op-amp's VCM.
      - stability_driver, whole-macro deck.
+   * - R29
+     - The datasheet gave the DAC's 0.256 uA step and +/-3.97 uA range for every
+       part; they hold at tt only.
+     - Lesser
+     - The Pins text gives 0.228 uA at ss_cold and 0.301 uA at ff_hot.
+     - Main bench trim readings.
 
 Review of the programmable-frequency plan
 -----------------------------------------

@@ -29,7 +29,7 @@ The ports are those of the top subcircuit `stivra` in `spice/stivra.spice`, in t
 | AMP0 to AMP3 | input | CMOS, static feedback capacitor code (AMP0 is the LSB) |
 | OUTP, OUTN | output | differential current, common mode at VREF |
 
-The offset DAC moves the load current by 0.256 uA a code, from -3.97 uA at code 0 to +3.97 uA at code 31. The amplitude code sets the feedback capacitor to C_F0 (0.8 + 0.4 code/15), so code 0 gives the largest amplitude and code 15 the smallest.
+The offset DAC moves the load current by 0.256 uA a code at tt, from -3.97 uA at code 0 to +3.97 uA at code 31. Its unit follows the reference current, VREF/(2 R_ref), so the step moves with the process and resistor corner. In the trim readings at OFS 8 and 23 (27 C and 1.8 V) of the CI run of commit b062421 it is 0.228 uA at ss_cold (+/-3.54 uA over the codes) and 0.301 uA at ff_hot (+/-4.67 uA), against 0.259 uA at tt. The amplitude code sets the feedback capacitor to C_F0 (0.8 + 0.4 code/15), so code 0 gives the largest amplitude and code 15 the smallest.
 
 ## Operating conditions
 
