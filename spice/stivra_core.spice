@@ -33,8 +33,8 @@ Xrin2 PG VREF rtail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 Xrld1 rmir rmir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrld2 PG rmir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * compensation of the reference loop, beside the gates of every PG mirror (about 10 pF)
-* With 0.2 pF here the loop crossed at 4.3 MHz with 30 deg in the whole macro, too close to
-* the poles at ref and VCMD. 3.6 pF moves it to 2.3 to 3.1 MHz (whole-macro stability deck).
+* 3.6 pF puts the crossover at 2.3 to 3.1 MHz in the whole macro, clear of the poles at ref
+* and VCMD (whole-macro stability deck).
 XCPG1 PG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCPG2 PG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -42,11 +42,10 @@ xcc1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * common-mode error amplifier
-* VCM reaches a gate only, so the section draws no current from it. In lpf2 VCM is the
-* core's VCMD, which moves with the reference loop near its crossover; unfiltered, that
-* motion returned through the output common mode, the driver inputs and A and B into PG and
-* cost the reference branch 14 deg. The RC (430 kHz) cuts that path, and 200 kOhm kept 6 deg
-* more than 1 MOhm (whole-macro stability deck).
+* VCM reaches a gate only, through an RC of about 430 kHz. In lpf2 VCM is the core's VCMD,
+* which moves with the core's reference loop; the RC keeps that motion from closing a second
+* loop around PG through the driver inputs. At 1 MOhm the reference branch kept 6 deg less
+* than at 200 kOhm (whole-macro stability deck).
 xrvf VCM VCMF VSS sky130_fd_pr__res_high_po w=0.5 l=307
 xcvf VCMF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 5.5 uA tail, twice what the diode needs, gm/ID 21 pair at L=1 (nfet_L1 table)

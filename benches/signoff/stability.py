@@ -28,17 +28,12 @@ MACRO_CASES = [
 DC_GAIN = 412.0
 DAC_STEP_UA = 0.256
 
-# the deck's loop of known gain, 500 / ((1 + jf/1 kHz) (1 + jf/1 MHz))
-KNOWN = (500.0, 1e3, 1e6)
-KNOWN_TOLERANCE_DEG = 0.5
+# the deck's loop of known gain, read back through the same probes within 1% at every point
+KNOWN_TOLERANCE = 0.01
 
 
-def known_margin():
-    gain, first, second = KNOWN
-    grid = np.logspace(2, 9, 70001)
-    magnitude = gain / np.abs((1 + 1j * grid / first) * (1 + 1j * grid / second))
-    crossover = grid[np.argmax(magnitude <= 1)]
-    return 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second))
+def known_gain(frequency):
+    return 500 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
 
 
 def deck_text(name, header, netlist, extra=""):
@@ -98,11 +93,11 @@ def run_macro(case, code, aim, header, netlist, folder):
         if not np.array_equal(tables[run]["frequency"], frequency):
             raise RuntimeError(f"macro deck {case}: {run} has other frequencies")
     voltage, current = tables["reference_voltage"], tables["reference_current"]
-    known, _ = margin(frequency, *complex_columns(voltage, "known_v", "known_i"),
-                      *complex_columns(current, "known_v", "known_i"))
-    if abs(known - known_margin()) > KNOWN_TOLERANCE_DEG:
-        raise RuntimeError(f"macro deck {case}: the loop of known gain reads {known:.2f} deg "
-                           f"against {known_margin():.2f}")
+    known = measure.return_ratio(*complex_columns(voltage, "known_v", "known_i"),
+                                 *complex_columns(current, "known_v", "known_i"))
+    error = np.max(np.abs(known / known_gain(frequency) - 1))
+    if error > KNOWN_TOLERANCE:
+        raise RuntimeError(f"macro deck {case}: the loop of known gain reads up to {100 * error:.2g}% off")
     reference = margin(frequency, *complex_columns(voltage, "ref_v", "ref_i"),
                        *complex_columns(current, "ref_v", "ref_i"))
     driver = margin(frequency, *complex_columns(tables["driver_voltage"], "drv_v", "drv_i"),
@@ -115,7 +110,7 @@ def run_macro(case, code, aim, header, netlist, folder):
     print(f"iload_macro_{case}_ua = {float(load.group(1)):.4f}")
     print(f"macro {case}: reference {reference[0]:.2f} deg at {reference[1] / 1e6:.3f} MHz, "
           f"driver common mode {driver[0]:.2f} deg at {driver[1] / 1e6:.3f} MHz, "
-          f"known loop {known:.2f} deg", file=sys.stderr)
+          f"known loop within {100 * error:.2g}%", file=sys.stderr)
 
 
 def main():

@@ -149,7 +149,7 @@ core extracted).
 | CLK | input | 1.6 MHz, 32 times the output frequency |
 | EN | input | high runs the macro; low stops it at the end of the current period, drives the filter tail out for 32 clocks, then powers it down |
 | VREF | input | 0.9 V from a source of up to 1 kOhm: array reference, output common mode and the driver's reference current |
-| OFS[4:0] | input | offset code, offset binary, 0.256 uA a step at the load at tt by design (+/-3.97 uA), 0.228 uA at ss_cold and 0.301 uA at ff_hot in the trim readings |
+| OFS[4:0] | input | offset code, offset binary, 0.256 uA a step at the load at tt by design (+/-3.97 uA), 0.228 uA at ss_cold and 0.301 uA at ff_hot in the CI run's trim readings (extracted core) |
 | AMP[3:0] | input | feedback capacitor code, 0.8 to 1.2 C_F0 in equal steps |
 | OUTP, OUTN | output | differential current, common mode at VREF |
 
