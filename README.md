@@ -33,7 +33,7 @@ and the index page of `doc/` lists the other documents.
 ## Results
 
 Every figure below comes from the `.ci/run` made on a clean clone with an empty HOME on
-2026-12-24 (commit b062421). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
+2026-12-25 (commit 0cce2df). `signoff run signoff/stivra.toml` ended SIGNOFF PASS with all
 39 of its rows met and its three planted faults caught. Of its three stretch rows, thd_50k
 missed its limit at ss_cold (0.107% from the model), which `signoff/pending` records, and the
 other two met theirs. `signoff/stivra_core.toml` ended SIGNOFF PASS, and
@@ -64,7 +64,7 @@ rows come from its RTL and its routed netlist. Every other figure comes from tra
 | Phase margin, driver and reference, core alone and whole macro (stability_driver) | at least 45 deg | 53.0 | 55.7 | 51.4 | |
 | Phase margin, common-mode loop (stability_cm) | at least 45 deg | 69.4 | 67.9 | 69.9 | |
 | Bias start-up (startup) | at most 10 us | 0.20 | 0.24 | 0.18 | |
-| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.61 | 1.37 | 0.66 | |
+| Model against transistors, SFDR at 50 kHz (model_agreement) | at most 3 dB | 0.62 | 1.37 | 0.66 | |
 | SFDR at 10 kHz, model, stretch (sfdr_10k) | at least 50 dB | 61.7 | 58.1 | 61.3 | |
 | THD over harmonics 2 to 33, model, stretch (thd_50k) | at most 0.1% | 0.075 | 0.107 (missed) | 0.084 | |
 | Sequencer testbench failures, unknown outputs after reset (sequencer_bench, sequencer_reset) | 0, 0 | 0, 0 | | | |
@@ -89,16 +89,19 @@ rows come from its RTL and its routed netlist. Every other figure comes from tra
 
 ### Run time, and the figures before and after
 
-The CI run of commit b062421 took 39 min 10 s on 8 cores, and its children used 14213 s of
-user and 187 s of system time (`/usr/bin/time -v` around `.ci/run`): 240.0 core-minutes. The
-solver study's klu trim run at ff_hot (`make speed-reference`), run on the same machine just
-before CI, took 231.6 s of CPU against 159.1 s on the reference machine. Scaled by that
-ratio, the run is about 27 minutes and 164.9 core-minutes at the reference speed, at the 165
-aimed at with no room to spare, while the same work has varied by about 7% from run to run.
-The run of commit 47cf583 before it took 43 min 32 s and 276.5 core-minutes here, about 193
-core-minutes scaled by its own reference run. Of the difference, the stability bench's core
-deck now runs on KLU, which saves about a minute at each corner, and its new whole-macro
-decks add about 40 s at each; the rest was not traced.
+The CI run of commit 0cce2df took 36 min 43 s on 8 cores, and its children used 13674 s of
+user and 171 s of system time (`/usr/bin/time -v` around `.ci/run`): 230.8 core-minutes. The
+run of commit b062421 before it, which differs only in comments and in the stability bench's
+check of its known loop, read the same figures in 39 min 10 s and 240.0 core-minutes. This
+machine's speed moves from run to run: the solver study's klu trim run at ff_hot
+(`make speed-reference`) took 231.6 s of CPU just before the run of b062421, and 333.6 s and
+294.9 s after the run of 0cce2df, against 159.1 s on the reference machine. Scaled by the
+fastest of those readings, which gives the highest figure, the run of 0cce2df is about
+25 minutes and 158.5 core-minutes at the reference speed, within the 165 aimed at. The run
+of commit 47cf583 took 43 min 32 s and 276.5 core-minutes here, about 193 core-minutes scaled
+by its own reference run. Of the difference, the stability bench's core deck now runs on
+KLU, which saves about a minute at each corner, and its new whole-macro decks add about 40 s
+at each; the rest was not traced.
 
 The paragraphs and the table below compare the run of commit 6dbcd41 with an earlier one and
 are kept as they were.

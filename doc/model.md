@@ -28,14 +28,14 @@ Its own whole-circuit transistor run starts at once and takes the trimmed codes 
 | thd_50k (stretch) | thd_2_33_pct, 8 periods from 55 us | at most 0.1% |
 | model_sfdr_50k (project) | sfdr_model_db, the model's own SFDR at 50 kHz | at least 50 dB |
 
-Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-24, commit b062421, extracted core):
+Results of the clean-clone CI run (`signoff run signoff/stivra.toml`, 2026-12-25, commit 0cce2df, extracted core):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Codes chosen by the model, OFS / AMP (needed) | 15 / 6 (6.436) | 15 / 0 (-0.306) | 15 / 15 (15.131) |
 | SFDR, model (dB) | 64.27 | 59.99 | 65.23 |
 | SFDR, transistors (dB) | 63.66 | 61.36 | 64.57 |
-| Model against transistors (dB) | 0.61 | 1.37 | 0.66 |
+| Model against transistors (dB) | 0.62 | 1.37 | 0.66 |
 | Amplitude, model / transistors (uA) | 50.49 / 50.49 | 51.08 / 51.18 | 48.27 / 48.29 |
 | DC, model / transistors (uA) | 0.129 / 0.129 | 0.115 / 0.116 | 0.146 / 0.146 |
 | THD 2 to 33 over one period, model / transistors (%) | 0.075 / 0.081 | 0.107 / 0.094 | 0.084 / 0.091 |

@@ -45,7 +45,7 @@ The res-noise and scgen-zout checks stand behind the noise estimate. `make model
 
 ## Run time of CI
 
-The latest clean-clone run (commit b062421, 2026-12-24) took 39 min 10 s and 240.0 core-minutes on a machine about 1.46 times slower than the one below; the README gives its figures at the reference speed. The clean-clone CI run of 2026-12-24 (commit 6dbcd41) took 24 min 23 s on 8 cores and 154.1 core-minutes, the user and system time of `.ci/run`'s children by `/usr/bin/time -v`. The run of commit 417041b, with the same figures but for 0.007 dB on the samples' highest SFDR, took 22 min 49 s and 143.5 core-minutes; the phase times below are from that run. `make all` and the Python tests take the first two minutes. The three configurations then run side by side: `signoff/stivra_core.toml` on one core (about 5 minutes), `signoff/stivra_crossings.toml` on two (its rows in 14 minutes) and the main configuration on all eight, which the kernel shares until the other two end. The main configuration's rows took 17 minutes and its planted faults 4 minutes. signoff runs a fault's bench one corner at a time, so the model bench, which the segment-short fault runs again at three corners, runs its whole-circuit transistors beside its block runs.
+The latest clean-clone run (commit 0cce2df, 2026-12-25) took 36 min 43 s and 230.8 core-minutes on a machine 1.46 to 2.1 times slower than the one below, by its reference runs of that day; the README gives its figures at the reference speed. The clean-clone CI run of 2026-12-24 (commit 6dbcd41) took 24 min 23 s on 8 cores and 154.1 core-minutes, the user and system time of `.ci/run`'s children by `/usr/bin/time -v`. The run of commit 417041b, with the same figures but for 0.007 dB on the samples' highest SFDR, took 22 min 49 s and 143.5 core-minutes; the phase times below are from that run. `make all` and the Python tests take the first two minutes. The three configurations then run side by side: `signoff/stivra_core.toml` on one core (about 5 minutes), `signoff/stivra_crossings.toml` on two (its rows in 14 minutes) and the main configuration on all eight, which the kernel shares until the other two end. The main configuration's rows took 17 minutes and its planted faults 4 minutes. signoff runs a fault's bench one corner at a time, so the model bench, which the segment-short fault runs again at three corners, runs its whole-circuit transistors beside its block runs.
 
 Most of the CPU goes into the whole-circuit transients of the main bench: a trim run of about 175 us for each corner, sample and crossing, the corner runs, the body runs and the OFS-ends runs. They step coarse (xtrtol 3, chgtol 1e-13, a 15 ns step) and turn fine (trtol 1, chgtol 1e-14) from half a period before each window that gives SFDR to its end. The solver study (`make solver-study`, recorded in `solver-study.md`) and the design note on the main bench's step control give the figures behind that.
 
